@@ -1,0 +1,43 @@
+* Board around one channel: supplies, references, clock, detector, ADC load.
+* Decks place the channel and add the slot, rst_n and charge stimuli.
+
+* SUPPLY
+Vsupply vdd_board 0 {vdd}
+Rsupply vdd_board vdd 0.2
+Csupply vdd 0 100n
+
+* REFERENCES
+Vph_src vph_board 0 2.0
+Rph vph_board vph 100
+Cph vph 0 10n
+Vpl_src vpl_board 0 0
+Rpl vpl_board vpl 100
+Cpl vpl 0 10n
+Vbase_src vbase_board 0 0.30
+Rbase vbase_board vbase 100
+Cbase vbase 0 10n
+Vthr_src vthr_board 0 0.79
+Rthr vthr_board vthr 100
+Cthr vthr 0 10n
+Ibias_sink ibias 0 10u
+
+* CLOCK
+Vclk_src clk_board 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+Rclk clk_board clk 50
+
+* TRIM
+Vtrim0 trim0_board 0 {trim_code0*vdd}
+Rtrim0 trim0_board trim0 1k
+Vtrim1 trim1_board 0 {trim_code1*vdd}
+Rtrim1 trim1_board trim1 1k
+Vtrim2 trim2_board 0 {trim_code2*vdd}
+Rtrim2 trim2_board trim2 1k
+
+* DETECTOR
+.param leakage=100p
+Cdet det 0 15p
+Rdet det in 50
+Ileak det 0 {leakage}
+
+* ADC
+Cadc out 0 10p

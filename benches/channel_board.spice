@@ -1,0 +1,10 @@
+* The whole channel on its board, with the co-simulated sequencer and the loads of its outputs.
+
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+xdut in pre out cal vph vpl vbase vthr ibias clk slot rst_n trim0 trim1 trim2
++ code0 code1 code2 ovf vdd 0 channel
+
+Ccode0 code0 0 1p
+Ccode1 code1 0 1p
+Ccode2 code2 0 1p
+Covf ovf 0 1p

@@ -1,0 +1,53 @@
+* Ludex channel linearity: charges from 0 to 0.44 pC in the first range, read at out
+.include spice/core.spice
+.include spice/channel.spice
+.include benches/board.spice
+.include benches/channel_board.spice
+
+.param trim_code0=0 trim_code1=0 trim_code2=1
+
+* SLOTS
+Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
+Rrst rst_board rst_n 50
+Vslot_src slot_board 0 pulse(0 {vdd} 2.05u 1n 1n 6u 8u)
+Rslot slot_board slot 50
+
+* CHARGES
+* The small charges show a cascode leaving saturation near the baseline.
+.param tq=15n
+Iq1 det 0 pulse(0 {0.010p/tq} 11.6u 5n 5n 10n 1)
+Iq2 det 0 pulse(0 {0.020p/tq} 19.6u 5n 5n 10n 1)
+Iq3 det 0 pulse(0 {0.040p/tq} 27.6u 5n 5n 10n 1)
+Iq4 det 0 pulse(0 {0.055p/tq} 35.6u 5n 5n 10n 1)
+Iq5 det 0 pulse(0 {0.110p/tq} 43.6u 5n 5n 10n 1)
+Iq6 det 0 pulse(0 {0.165p/tq} 51.6u 5n 5n 10n 1)
+Iq7 det 0 pulse(0 {0.220p/tq} 59.6u 5n 5n 10n 1)
+Iq8 det 0 pulse(0 {0.275p/tq} 67.6u 5n 5n 10n 1)
+Iq9 det 0 pulse(0 {0.330p/tq} 75.6u 5n 5n 10n 1)
+Iq10 det 0 pulse(0 {0.385p/tq} 83.6u 5n 5n 10n 1)
+Iq11 det 0 pulse(0 {0.440p/tq} 91.6u 5n 5n 10n 1)
+Vcal_src cal_board 0 0
+Rcal cal_board cal 50
+
+.control
+save v(out) v(code0) v(code1) v(code2)
+tran 20n 98u
+
+* The line fit is made by the post script from the points echoed here.
+compose charge values 0 0.010 0.020 0.040 0.055 0.110 0.165 0.220 0.275 0.330 0.385 0.440
+let k = 0
+while k lt 12
+  let tread = 7.7e-6 + 8e-6 * k
+  let tfrom = tread - 0.1e-6
+  let tto = tread + 0.1e-6
+  unlet outk c0 c1 c2
+  meas tran outk avg v(out) from=$&tfrom to=$&tto
+  meas tran c0 find v(code0) at=$&tread
+  meas tran c1 find v(code1) at=$&tread
+  meas tran c2 find v(code2) at=$&tread
+  let code = (c0 gt 0.5) + 2 * (c1 gt 0.5) + 4 * (c2 gt 0.5)
+  echo "point $&charge[$&k] $&outk $&code"
+  let k = k + 1
+end
+.endc
+.end

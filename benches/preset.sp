@@ -1,0 +1,35 @@
+* Ludex channel preset: baseline at tick 2 and 0.2 pC arriving at tick 0.5
+.include spice/core.spice
+.include spice/channel.spice
+.include benches/board.spice
+.include benches/channel_board.spice
+
+.param trim_code0=0 trim_code1=0 trim_code2=1
+
+* SLOTS
+* Slot 0 is the reference, slot 1 takes 0.2 pC through Cinj at tick 0.5, slot 2 sets the gain.
+Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
+Rrst rst_board rst_n 50
+Vslot_src slot_board 0 pulse(0 {vdd} 2.05u 1n 1n 6u 8u)
+Rslot slot_board slot 50
+Vcal_src cal_board 0 pwl(0 0.4 10.3u 0.4 10.305u 0 17u 0 17.005u 0.4)
+Rcal cal_board cal 50
+.param tq=15n
+Iq2 det 0 pulse(0 {0.300p/tq} 19.6u 5n 5n 10n 1)
+
+.control
+save v(out) v(pre) v(vbase)
+tran 20n 24u
+
+unlet offset out0 out1 out2
+meas tran offset find v(pre)-v(vbase) at=2.6u
+meas tran out0 avg v(out) from=7.6u to=7.8u
+meas tran out1 avg v(out) from=15.6u to=15.8u
+meas tran out2 avg v(out) from=23.6u to=23.8u
+let offset_mv = offset * 1000
+let gain = (out2 - out0) / 0.300
+let leak_fc = (out1 - out0) / gain * 1000
+echo "offset_mv = $&offset_mv"
+echo "leak_fc = $&leak_fc"
+.endc
+.end

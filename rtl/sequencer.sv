@@ -1,0 +1,117 @@
+// Slot sequencer and zero-balance pump loop of the Ludex channel.
+
+module sequencer #(
+  parameter int TICK_BYPASS_OFF = 2,   // RC filter joins the Cc plate
+  parameter int TICK_SAMPLE     = 6,   // clamp opens: first CDS sample, pump armed
+  parameter int TICK_LAST_FIRE  = 15,  // last rising edge that may send the first quantum
+  parameter int TICK_HOLD       = 26   // track opens: second CDS sample, code valid
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       slot,
+  input  logic       comp,
+  output logic       reset,            // preamplifier preset
+  output logic       park,
+  output logic       track,
+  output logic       bypass,
+  output logic       clamp,
+  output logic [6:0] pump,             // thermometer, one bit per quantum
+  output logic [2:0] code,
+  output logic       ovf
+);
+
+  localparam int TICK_BITS = 5;
+  localparam logic [TICK_BITS-1:0] TICK_MAX = '1;
+
+  logic                 active;
+  logic [TICK_BITS-1:0] tick;
+  logic                 comp_sampled;
+  logic                 pumping;
+  logic                 done;
+
+  // COMPARATOR SAMPLE
+  // Taken on the falling edge, so a marginal decision has half a period to resolve.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) comp_sampled <= 1'b0;
+    else        comp_sampled <= comp;
+
+  // NEXT STATE
+  logic                 active_next;
+  logic [TICK_BITS-1:0] tick_next;
+  logic                 start;
+  logic                 armed;
+  logic                 fire;
+  logic                 stop;
+  logic                 window_closed;
+
+  assign start       = slot && !active;
+  assign active_next = slot;
+  assign tick_next   = !slot || start ? '0 : (tick == TICK_MAX ? tick : tick + 1'b1);
+
+  // The first quantum may only leave inside the window. A late crossing would change the code
+  // after the first CDS sample has been committed to a different residual.
+  assign armed = active && !done && !pumping
+              && tick >= TICK_BITS'(TICK_SAMPLE) && tick < TICK_BITS'(TICK_LAST_FIRE);
+  assign fire  = active && !done && (armed || pumping) && comp_sampled && code != 3'd7;
+  assign stop  = active && pumping && !fire;
+  assign window_closed = active && !pumping && tick >= TICK_BITS'(TICK_LAST_FIRE - 1);
+
+  // SLOT STATE
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      active  <= 1'b0;
+      tick    <= '0;
+      code    <= 3'd0;
+      pump    <= 7'd0;
+      ovf     <= 1'b0;
+      pumping <= 1'b0;
+      done    <= 1'b0;
+    end else begin
+      active <= active_next;
+      tick   <= tick_next;
+      if (!slot) begin
+        pump    <= 7'd0;
+        pumping <= 1'b0;
+        done    <= 1'b0;
+      end else if (start) begin
+        code    <= 3'd0;
+        pump    <= 7'd0;
+        ovf     <= 1'b0;
+        pumping <= 1'b0;
+        done    <= 1'b0;
+      end else begin
+        if (fire) begin
+          code    <= code + 3'd1;
+          pump    <= {pump[5:0], 1'b1};
+          pumping <= 1'b1;
+        end else if (stop) begin
+          pumping <= 1'b0;
+          done    <= 1'b1;
+        end else if (window_closed) begin
+          done <= 1'b1;
+        end
+        if (tick == TICK_BITS'(TICK_HOLD - 1))
+          ovf <= code == 3'd7 && comp_sampled;
+      end
+    end
+
+  // PHASE OUTPUTS
+  // Registered from the next tick, so the switch drives never glitch on a counter carry.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      reset  <= 1'b1;
+      park   <= 1'b1;
+      clamp  <= 1'b1;
+      track  <= 1'b0;
+      bypass <= 1'b0;
+    end else begin
+      reset  <= !active_next;
+      park   <= !active_next || tick_next < TICK_BITS'(1);
+      clamp  <= !active_next || tick_next < TICK_BITS'(TICK_SAMPLE);
+      track  <= active_next && tick_next >= TICK_BITS'(1) && tick_next < TICK_BITS'(TICK_HOLD);
+      bypass <= active_next && tick_next < TICK_BITS'(TICK_HOLD)
+                && ((tick_next >= TICK_BITS'(1) && tick_next < TICK_BITS'(TICK_BYPASS_OFF))
+                    || (slot && !start && stop));
+    end
+
+endmodule

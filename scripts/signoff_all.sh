@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# Every configuration in signoff/, whole, as CI runs them. Prints the time of each bench and the
+# pending list, and fails on any verdict other than PASS or OPEN.
+set -uo pipefail
+
+status=0
+for config in signoff/*.toml; do
+    case "$config" in *.limits.toml) continue ;; esac
+    name=$(basename "$config" .toml)
+    start=$(date +%s)
+    signoff run "$config"
+    result=$?
+    echo "signoff run $config: exit $result after $(( $(date +%s) - start )) s"
+    report="build/signoff/$name/report.json"
+    if [ -f "$report" ]; then
+        python3 scripts/bench_times.py "$report" || status=1
+    else
+        echo "no report at $report" >&2
+        status=1
+    fi
+    [ "$result" -eq 0 ] || status=1
+done
+
+echo "signoff/pending:"
+cat signoff/pending
+exit $status

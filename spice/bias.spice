@@ -1,0 +1,27 @@
+* Bias distribution
+.subckt bias ibias bn_pre bp_pre bn_disc bp_fol vdd vss
+
+* MASTER
+XMm1  ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1            ; 10 uA master diode, half
+XMm2  ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1            ; 10 uA master diode, half
+XCm   vdd ibias cap_cmim w=40u l=40u                             ; 2.4 pF, filters the pin's noise
+
+* PMOS COPIES
+XMp1  bn_pre ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1           ; 5 uA to the preamp's NMOS diode
+XMp2  bn_disc ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1          ; 5 uA to the discriminator
+XMp3  nref ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1             ; 5 uA NMOS reference
+
+* NMOS COPIES
+XMn0  nref nref vss vss sg13_lv_nmos w=2u l=2u ng=1              ; 5 uA NMOS diode
+XMn1  bp_pre nref vss vss sg13_lv_nmos w=2u l=2u ng=1            ; 5 uA from the preamp's PMOS diode
+XMn2  bp_fol nref vss vss sg13_lv_nmos w=2u l=2u ng=1            ; 5 uA from the follower's PMOS diode
+
+* WIRE LOADS
+Cw_ibias  ibias vss 30f
+Cw_nref   nref vss 10f
+Cw_bn_pre bn_pre vss 40f
+Cw_bp_pre bp_pre vss 40f
+Cw_bn_disc bn_disc vss 40f
+Cw_bp_fol bp_fol vss 40f
+Cb_m      ibias vss 13f                                          ; XCm bottom plate over substrate
+.ends bias

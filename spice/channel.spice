@@ -1,0 +1,86 @@
+* Ludex readout channel
+* The sequencer is a d_cosim instance of model sequencer_logic, which the testbench defines
+* because the path of the compiled logic is only known there.
+
+* ANALOG PART
+* Every block with its switch controls on ports, for benches that hold the controls at DC.
+.subckt channel_analog in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
++ reset park track bypass clamp pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd vss
+XCinj in cal cap_cmim w=18.2u l=18.2u                            ; 0.5 pF test charge, top plate on in
+xbias ibias bn_pre bp_pre bn_disc bp_fol vdd vss bias
+xpreamp in pre vbase reset bn_pre bp_pre vdd vss preamp
+xcore in pre vthr trim0 trim1 trim2 comp pump0 pump1 pump2 pump3 pump4 pump5 pump6
++ vph vpl bn_disc vdd vss core
+xsampler pre s vbase track park bypass clamp vdd vss sampler
+xfollower s out bp_fol vdd vss follower
+
+* WIRE LOADS
+Cw_in in vss 300f
+Cw_pre pre vss 60f
+Cw_comp comp vss 10f
+Cb_inj cal vss 3f                                                ; Cinj bottom plate over substrate
+.ends channel_analog
+
+* WHOLE CHANNEL
+.subckt channel in pre out cal vph vpl vbase vthr ibias clk slot rst_n trim0 trim1 trim2
++ code0 code1 code2 ovf vdd vss
+
+xanalog in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
++ reset park track bypass clamp pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd vss channel_analog
+
+* LOGIC INPUT RECEIVERS
+* Inverters rather than buffers keep the transistor count of each run down; the bridges put
+* the polarity back.
+xrx_clk clk_b clk vdd vss sg13g2_inv_1
+xrx_slot slot_b slot vdd vss sg13g2_inv_1
+xrx_rst rst_n_b rst_n vdd vss sg13g2_inv_1
+xrx_comp comp_b comp vdd vss sg13g2_inv_1
+arx [comp_b slot_b rst_n_b clk_b] [comp_bd slot_bd rst_n_bd clk_bd] logic_in
+
+* SEQUENCER
+* d_cosim takes the first node of a vector as its highest bit.
+alogic [~comp_bd ~slot_bd ~rst_n_bd ~clk_bd]
++ [ovf_d code2_d code1_d code0_d pump6_d pump5_d pump4_d pump3_d pump2_d pump1_d pump0_d
++ clamp_d bypass_d track_d park_d reset_d] sequencer_logic
+atx [~ovf_d ~code2_d ~code1_d ~code0_d ~pump6_d ~pump5_d ~pump4_d ~pump3_d ~pump2_d ~pump1_d
++ ~pump0_d ~clamp_d ~bypass_d ~track_d ~park_d ~reset_d]
++ [ovf_b code2_b code1_b code0_b pump6_b pump5_b pump4_b pump3_b pump2_b pump1_b pump0_b
++ clamp_b bypass_b track_b park_b reset_b] logic_out
+
+* LOGIC OUTPUT DRIVERS
+xdr_reset reset reset_b vdd vss sg13g2_inv_2
+xdr_park park park_b vdd vss sg13g2_inv_2
+xdr_track track track_b vdd vss sg13g2_inv_2
+xdr_bypass bypass bypass_b vdd vss sg13g2_inv_2
+xdr_clamp clamp clamp_b vdd vss sg13g2_inv_2
+xdr_pump0 pump0 pump0_b vdd vss sg13g2_inv_2
+xdr_pump1 pump1 pump1_b vdd vss sg13g2_inv_2
+xdr_pump2 pump2 pump2_b vdd vss sg13g2_inv_2
+xdr_pump3 pump3 pump3_b vdd vss sg13g2_inv_2
+xdr_pump4 pump4 pump4_b vdd vss sg13g2_inv_2
+xdr_pump5 pump5 pump5_b vdd vss sg13g2_inv_2
+xdr_pump6 pump6 pump6_b vdd vss sg13g2_inv_2
+xdr_code0 code0 code0_b vdd vss sg13g2_inv_4
+xdr_code1 code1 code1_b vdd vss sg13g2_inv_4
+xdr_code2 code2 code2_b vdd vss sg13g2_inv_4
+xdr_ovf ovf ovf_b vdd vss sg13g2_inv_4
+
+* The bridges stand for the flip-flop outputs of the synthesised logic; the kit's inverters after
+* them give the real edges. The receiver threshold follows the supply.
+.model logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=300p t_fall=300p
+
+* WIRE LOADS
+Cw_reset reset vss 40f
+Cw_park park vss 30f
+Cw_track track vss 30f
+Cw_bypass bypass vss 30f
+Cw_clamp clamp vss 30f
+Cw_pump0 pump0 vss 20f
+Cw_pump1 pump1 vss 20f
+Cw_pump2 pump2 vss 20f
+Cw_pump3 pump3 vss 20f
+Cw_pump4 pump4 vss 20f
+Cw_pump5 pump5 vss 20f
+Cw_pump6 pump6 vss 20f
+.ends channel

@@ -1,0 +1,26 @@
+* Source follower to the ADC
+.subckt follower s out bp vdd vss
+
+* CURRENT SOURCE
+* Self-cascoded: each side is a long top device under a wide bottom one with a shared gate,
+* which raises the output resistance without a separate cascode bias branch.
+XMr1  ref_mid bp vdd vdd sg13_lv_pmos w=8u l=4u ng=2            ; 5 uA reference, long for matching
+XMr2  bp bp ref_mid vdd sg13_lv_pmos w=8u l=0.5u ng=1           ; self-cascode of the reference
+XMs1  src_mid bp vdd vdd sg13_lv_pmos w=48u l=4u ng=12          ; 30 uA, six reference units, low Vdsat
+XMs2  out bp src_mid vdd sg13_lv_pmos w=48u l=0.5u ng=6         ; self-cascode of the source
+
+* FOLLOWER
+XMf   vss s out out sg13_lv_pmos w=80u l=0.5u ng=16             ; own n-well on out, low Vsg keeps the source saturated
+
+* OUTPUT FILTER
+* The ADC samples the follower once, so its noise is limited only by the capacitance on out.
+XCo1  out vss cap_cmim w=115u l=115u                            ; 20 pF
+XCo2  out vss cap_cmim w=115u l=115u                            ; 20 pF
+XCo3  out vss cap_cmim w=115u l=115u                            ; 20 pF
+XCo4  out vss cap_cmim w=115u l=115u                            ; 20 pF
+
+* WIRE LOADS
+Cw_out      out vss 50f
+Cw_src_mid  src_mid vss 5f
+Cw_ref_mid  ref_mid vss 2f
+.ends follower

@@ -1,0 +1,30 @@
+* CDS sampler
+.subckt sampler pre s vbase track park bypass clamp vdd vss
+
+* CONTROL COMPLEMENTS
+XMtn  track_b track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; minimum inverter, drives one TG
+XMtp  track_b track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMbn  bypass_b bypass vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; twice the TG gate of track
+XMbp  bypass_b bypass vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* RC FILTER
+XR1   pre r vss rppd w=2u l=96.5u                               ; 12.5 kOhm, 250 ns with Cc and Cg in series
+XMyn  pre bypass r vss sg13_lv_nmos w=10u l=0.13u ng=2          ; bypass, 12 ns with Cc
+XMyp  pre bypass_b r vdd sg13_lv_pmos w=20u l=0.13u ng=4        ; carries the top of the pre range
+
+* TRACK AND PARK
+XMkn  r track plate vss sg13_lv_nmos w=2u l=0.13u ng=1          ; small next to R, little injection
+XMkp  r track_b plate vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMpk  plate park vbase vss sg13_lv_nmos w=2u l=0.13u ng=1       ; plate near vbase, NMOS alone is enough
+
+* DIVIDER AND CLAMP
+XCc   s plate cap_cmim w=163u l=163u                            ; 40 pF, kT/C of the first sample
+XCg   s vss cap_cmim w=163u l=163u                              ; 40 pF, halves the residual for the follower
+XMcl  s clamp vss vss sg13_lv_nmos w=4u l=0.13u ng=1            ; 150 ns into 80 pF, 3 fC of injection
+
+* WIRE LOADS
+Cw_r      r vss 15f
+Cw_plate  plate vss 20f
+Cw_s      s vss 20f
+Cb_plate  plate vss 213f                                        ; Cc bottom plate over substrate
+.ends sampler

@@ -1,0 +1,37 @@
+# Residual nonlinearity at out from the points that the linearity deck echoes.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl spice.tcl]
+source [file join $root tcl measure.tcl]
+
+set span_pc 0.44
+set log [file join $::env(SIGNOFF_DIR) run.log]
+set charges {}
+set outputs {}
+foreach line [split [::ludex::spice::read_file $log] \n] {
+    if {![regexp {^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$} [string trim $line] -> charge output code]} {
+        continue
+    }
+    foreach value [list $charge $output $code] {
+        if {![::ludex::spice::is_number $value]} {
+            error "linearity: garbled point '$line'"
+        }
+    }
+    if {$code != 0} {
+        error "linearity: the pump fired at $charge pC inside the first range"
+    }
+    lappend charges $charge
+    lappend outputs $output
+}
+if {[llength $charges] != 12} {
+    error "linearity: [llength $charges] points in $log, expected 12"
+}
+
+set fit [::ludex::measure::line_fit $charges $outputs]
+set slope [dict get $fit slope]
+if {$slope <= 0} {
+    error "linearity: out does not rise with charge"
+}
+set error_pct [expr {100.0 * [dict get $fit deviation] / ($slope * $span_pc)}]
+puts "gain_v_per_pc = $slope"
+puts "error_pct = $error_pct"

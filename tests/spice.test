@@ -1,0 +1,74 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc read_case {name} {
+    ::ludex::spice::read_file [file join $::cases $name]
+}
+
+test results-good {named results are read and other lines ignored} -body {
+    set found [::ludex::spice::results [read_case results_good.log] {vpre im1_ua}]
+    list [dict get $found vpre] [dict get $found im1_ua]
+} -result {0.512 851.2}
+
+test results-missing {a result that was not printed fails} -body {
+    ::ludex::spice::results [read_case results_missing.log] {vpre im1_ua}
+} -returnCodes error -match glob -result {result im1_ua missing*}
+
+test results-garbled {a garbled number fails} -body {
+    ::ludex::spice::results [read_case results_garbled.log] {vpre im1_ua}
+} -returnCodes error -match glob -result {result im1_ua is not a number*}
+
+test results-twice {a result printed twice fails} -body {
+    ::ludex::spice::results "result a 1\nresult a 2\n" {a}
+} -returnCodes error -match glob -result {*twice*}
+
+test run-good {a deck runs and its result is read} -setup {
+    set dir [makeDirectory spice_good]
+} -body {
+    set output [::ludex::spice::run $dir good [read_case deck_good.sp]]
+    set t1 [dict get [::ludex::spice::results $output t1] t1]
+    near $t1 1.0005e-6 1e-3
+} -cleanup {
+    removeDirectory spice_good
+} -result 1
+
+test run-failed-measure {a failed measure voids the run} -setup {
+    set dir [makeDirectory spice_bad]
+} -body {
+    ::ludex::spice::run $dir bad [read_case deck_failed_measure.sp]
+} -cleanup {
+    removeDirectory spice_bad
+} -returnCodes error -match glob -result {ngspice reported a fault*}
+
+test run-missing-simulator {a missing ngspice fails} -setup {
+    set dir [makeDirectory spice_none]
+    set saved $::ludex::spice::ngspice
+    set ::ludex::spice::ngspice no-such-ngspice
+} -body {
+    ::ludex::spice::run $dir good [read_case deck_good.sp]
+} -cleanup {
+    set ::ludex::spice::ngspice $saved
+    removeDirectory spice_none
+} -returnCodes error -match glob -result {ngspice failed*}
+
+
+# RAW FILES
+test raw-good {a small noise plot is read} -body {
+    set plot [::ludex::spice::raw [file join $cases noise_small_plot.txt]]
+    list [dict get $plot names] [dict get $plot vectors onoise_spectrum]
+} -result {{frequency onoise_r1 onoise_spectrum} {3.0e-09 3.5e-09}}
+
+test raw-truncated {a plot cut short fails} -body {
+    ::ludex::spice::raw [file join $cases noise_truncated_plot.txt]
+} -returnCodes error -match glob -result {*truncated at point 1}
+
+test raw-garbled {a garbled value fails} -body {
+    ::ludex::spice::raw [file join $cases noise_garbled_plot.txt]
+} -returnCodes error -match glob -result {*not a number}
+
+test raw-no-values {a plot without its values section fails} -body {
+    ::ludex::spice::raw [file join $cases noise_no_values_plot.txt]
+} -returnCodes error -match glob -result {*no values*}
+
+cleanupTests
