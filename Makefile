@@ -4,7 +4,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/channel.toml
 CORNER   ?= typ
 BUILD    := build
-RTL      := rtl/sequencer.sv rtl/sequencer_cosim.sv
+RTL      := rtl/sequencer_cosim.sv rtl/sequencer.sv
 VVP      := $(BUILD)/rtl/sequencer.vvp
 
 .PHONY: all setup rtl function bench tcl-test signoff test clean
@@ -25,6 +25,8 @@ $(VVP): $(RTL)
 # BENCHES
 function: setup rtl
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
+	@grep -E '^(slot|gain_v_per_pc|code_errors|residual_error_fc)' \
+	    $(BUILD)/signoff/channel.sim.function/spec/function/$(CORNER)/run.log
 
 bench: setup rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -76,14 +76,14 @@ while n lt 2
   alter ipos dc = @ipos[dc] + correction
   op
   let m1 = 1000 * (@n.xpre.xm1.nsg13_hv_pmos[vds] - @n.xpre.xm1.nsg13_hv_pmos[vdss])
-  let mc1 = 1000 * (@n.xpre.xmc1.nsg13_lv_pmos[vds] - @n.xpre.xmc1.nsg13_lv_pmos[vdss])
-  let ms = 1000 * (@n.xpre.xms.nsg13_hv_nmos[vds] - @n.xpre.xms.nsg13_hv_nmos[vdss])
-  let mcn = 1000 * (@n.xpre.xmcn.nsg13_lv_nmos[vds] - @n.xpre.xmcn.nsg13_lv_nmos[vdss])
-  let mcp = 1000 * (@n.xpre.xmcp.nsg13_lv_pmos[vds] - @n.xpre.xmcp.nsg13_lv_pmos[vdss])
-  let ml = 1000 * (@n.xpre.xml.nsg13_lv_pmos[vds] - @n.xpre.xml.nsg13_lv_pmos[vdss])
-  let ma1 = 1000 * (@n.xpre.xma1.nsg13_hv_pmos[vds] - @n.xpre.xma1.nsg13_hv_pmos[vdss])
-  let mt = 1000 * (@n.xpre.xmt.nsg13_lv_pmos[vds] - @n.xpre.xmt.nsg13_lv_pmos[vdss])
-  echo "pre $&v(pre) V, Vds - Vdsat in mV: M1 $&m1 Mc1 $&mc1 Ms $&ms Mcn $&mcn Mcp $&mcp Ml $&ml Ma1 $&ma1 Mt $&mt"
+  let mc1 = 1000 * (@n.xpre.xmcascode.nsg13_lv_pmos[vds] - @n.xpre.xmcascode.nsg13_lv_pmos[vdss])
+  let ms = 1000 * (@n.xpre.xmsink.nsg13_hv_nmos[vds] - @n.xpre.xmsink.nsg13_hv_nmos[vdss])
+  let mcn = 1000 * (@n.xpre.xmcascode_n.nsg13_lv_nmos[vds] - @n.xpre.xmcascode_n.nsg13_lv_nmos[vdss])
+  let mcp = 1000 * (@n.xpre.xmcascode_p.nsg13_lv_pmos[vds] - @n.xpre.xmcascode_p.nsg13_lv_pmos[vdss])
+  let ml = 1000 * (@n.xpre.xmload.nsg13_hv_pmos[vds] - @n.xpre.xmload.nsg13_lv_pmos[vdss])
+  let ma1 = 1000 * (@n.xpre.xmregulation.nsg13_hv_pmos[vds] - @n.xpre.xmregulation.nsg13_hv_pmos[vdss])
+  let mt = 1000 * (@n.xpre.xmtail.nsg13_hv_pmos[vds] - @n.xpre.xmtail.nsg13_lv_pmos[vdss])
+  echo "pre $&v(pre) V, Vds - Vdsat in mV: M1 $&m1 cascode $&mc1 sink $&ms cascode_n $&mcn cascode_p $&mcp load $&ml regulation $&ma1 tail $&mt"
   let least = m1
   if mc1 lt least
     let least = mc1

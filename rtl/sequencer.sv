@@ -1,5 +1,7 @@
 // Slot sequencer and zero-balance pump loop of the Ludex channel.
 
+`timescale 1ns / 1ps
+
 module sequencer #(
   parameter int TICK_BYPASS_OFF = 2,   // RC filter joins the Cc plate
   parameter int TICK_SAMPLE     = 6,   // clamp opens: first CDS sample, pump armed

@@ -41,9 +41,9 @@ arx [comp_b slot_b rst_n_b clk_b] [comp_bd slot_bd rst_n_bd clk_bd] logic_in
 * d_cosim takes the first node of a vector as its highest bit.
 alogic [~comp_bd ~slot_bd ~rst_n_bd ~clk_bd]
 + [ovf_d code2_d code1_d code0_d pump6_d pump5_d pump4_d pump3_d pump2_d pump1_d pump0_d
-+ clamp_d bypass_d track_d park_d reset_d] sequencer_logic
++ clamp_n_d bypass_d track_d park_n_d reset_n_d] sequencer_logic
 atx [~ovf_d ~code2_d ~code1_d ~code0_d ~pump6_d ~pump5_d ~pump4_d ~pump3_d ~pump2_d ~pump1_d
-+ ~pump0_d ~clamp_d ~bypass_d ~track_d ~park_d ~reset_d]
++ ~pump0_d clamp_n_d ~bypass_d ~track_d park_n_d reset_n_d]
 + [ovf_b code2_b code1_b code0_b pump6_b pump5_b pump4_b pump3_b pump2_b pump1_b pump0_b
 + clamp_b bypass_b track_b park_b reset_b] logic_out
 

@@ -6,11 +6,11 @@
 * which raises the output resistance without a separate cascode bias branch.
 XMr1  ref_mid bp vdd vdd sg13_lv_pmos w=8u l=4u ng=2            ; 5 uA reference, long for matching
 XMr2  bp bp ref_mid vdd sg13_lv_pmos w=8u l=0.5u ng=1           ; self-cascode of the reference
-XMs1  src_mid bp vdd vdd sg13_lv_pmos w=48u l=4u ng=12          ; 30 uA, six reference units, low Vdsat
-XMs2  out bp src_mid vdd sg13_lv_pmos w=48u l=0.5u ng=6         ; self-cascode of the source
+XMs1  src_mid bp vdd vdd sg13_lv_pmos w=24u l=4u ng=6           ; 15 uA, three reference units, low Vdsat
+XMs2  out bp src_mid vdd sg13_lv_pmos w=24u l=0.5u ng=3         ; self-cascode of the source
 
 * FOLLOWER
-XMf   vss s out out sg13_lv_pmos w=80u l=0.5u ng=16             ; own n-well on out, low Vsg keeps the source saturated
+XMf   vss s out out sg13_lv_pmos w=40u l=0.5u ng=8              ; own n-well on out, Vsg keeps out above 0.35 V at fast_cold
 
 * OUTPUT FILTER
 * The ADC samples the follower once, so its noise is limited only by the capacitance on out.

@@ -2,111 +2,125 @@
 .subckt preamp in pre vbase rst bn bp vdd vss
 
 * INPUT
-XM1   d1 in vdd vdd sg13_hv_pmos w=3000u l=0.45u ng=300         ; flicker area and 14 mS, 10 um fingers for low gate resistance
-XMc1  fold vss d1 vdd sg13_lv_pmos w=400u l=0.13u ng=40         ; keeps the drain of XM1 off the fold node
+XM1       m1_drain in vdd vdd sg13_hv_pmos w=3000u l=0.45u ng=300       ; flicker area and 14 mS, 10 um fingers keep the gate resistance low
+XMcascode fold vss m1_drain vdd sg13_lv_pmos w=400u l=0.13u ng=40       ; moves the drain capacitance of M1 off the fold node
 
-* FOLD
-XMs   fold sgate vss vss sg13_hv_nmos w=3200u l=2u ng=320       ; 890 uA, long for output resistance and flicker, thick oxide for no gate current
-XMcn  pre vcn fold vss sg13_lv_nmos w=60u l=0.3u ng=6           ; weak inversion for gm and a small saturation voltage
-XMcp  pre vcp load vdd sg13_lv_pmos w=160u l=0.5u ng=16         ; weak inversion, small saturation voltage
-XMl   load lgate vdd vdd sg13_lv_pmos w=320u l=1u ng=32         ; 8 x bias diode, 40 uA in weak inversion
+* FOLD AND OUTPUT BRANCH
+XMsink      fold sink_gate vss vss sg13_hv_nmos w=3200u l=2u ng=320   ; 890 uA at the edge of saturation, long for flicker and output resistance
+XMcascode_n pre cascode_n fold vss sg13_lv_nmos w=60u l=0.3u ng=6     ; weak inversion, low saturation voltage at 40 uA
+XMcascode_p pre cascode_p load vdd sg13_lv_pmos w=160u l=0.5u ng=16   ; weak inversion, low saturation voltage at 40 uA
+XMload      load load_gate vdd vdd sg13_hv_pmos w=320u l=1u ng=32     ; 8 x XMload_ref, 40 uA, thick oxide leaks no gate current
 
-* BIAS
-XMbn  bn bn vss vss sg13_hv_nmos w=17.4u l=2u ng=2                 ; sets XMs to 890 uA at the fold voltage
-XMh   sgate rst_b bn sgate sg13_hv_pmos w=10u l=0.45u ng=2      ; thick oxide, no gate current onto the held node
-XMpr  sgate keep bn bn sg13_lv_pmos w=0.15u l=15u ng=1           ; about 2 GOhm, holds sgate at DC between resets
-XMrep keep keep bn bn sg13_lv_pmos w=20u l=0.5u ng=2             ; 4000 x XMpr, sets its gate
-XMnk  keep bn vss vss sg13_hv_nmos w=0.8u l=20u ng=1             ; 50 nA
-XCsg  sgate vss cap_cmim w=115u l=115u                          ; 20 pF, with XMpr keeps bias noise out of the slot
-XMbp  bp bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4                ; 1/8 of XMl
-XMlp  lgate lkeep bp bp sg13_lv_pmos w=0.15u l=15u ng=1          ; about 2 GOhm, filters the load gate
-XMlr  lkeep lkeep bp bp sg13_lv_pmos w=20u l=0.5u ng=2           ; 4000 x XMlp, sets its gate
-XMln  lkeep bn vss vss sg13_hv_nmos w=0.8u l=20u ng=1            ; 50 nA
-XClg  lgate vss cap_cmim w=82u l=82u                            ; 10 pF
+* SINK BIAS
+* The sink gate is held on XCsink through the slot and refreshed during reset, so the noise of
+* the bias pins never reaches the 890 uA sink. XMsink_keep only defines its DC level.
+XMsink_ref       bn bn vss vss sg13_hv_nmos w=17.4u l=2u ng=2                ; 1/178 of XMsink at its fold voltage
+XMhold           sink_gate rst_b bn sink_gate sg13_hv_pmos w=10u l=0.45u ng=2 ; 200 ns with XCsink, thick oxide leaks no gate current
+XMsink_keep      sink_gate sink_keep_gate bn bn sg13_lv_pmos w=0.15u l=15u ng=1 ; about 2 GOhm in weak inversion
+XMsink_keep_ref  sink_keep_gate sink_keep_gate bn bn sg13_lv_pmos w=20u l=0.5u ng=2 ; 4000 x XMsink_keep, sets its gate
+XMsink_keep_bias sink_keep_gate bn vss vss sg13_hv_nmos w=0.8u l=20u ng=1    ; 50 nA
+XCsink           sink_gate vss cap_cmim w=115u l=115u                        ; 20 pF, keeps the keeper noise below the slot band
 
-XRcp  vdd cpr vss rppd w=0.5u l=100u                            ; 52 kOhm, 0.13 V across XMl
-XMcpr vcp vcp cpr vdd sg13_lv_pmos w=10u l=0.5u ng=1            ; 1/16 of XMcp
-XMcpn vcp bn vss vss sg13_hv_nmos w=7.8u l=2u ng=1              ; 2.5 uA
+* LOAD BIAS
+XMload_ref       bp bp vdd vdd sg13_hv_pmos w=40u l=1u ng=4                  ; 5 uA diode
+XMload_keep      load_gate load_keep_gate bp bp sg13_lv_pmos w=0.15u l=15u ng=1 ; about 2 GOhm, filters the noise of bp
+XMload_keep_ref  load_keep_gate load_keep_gate bp bp sg13_lv_pmos w=20u l=0.5u ng=2 ; 4000 x XMload_keep, sets its gate
+XMload_keep_bias load_keep_gate bn vss vss sg13_hv_nmos w=0.8u l=20u ng=1    ; 50 nA
+XCload           load_gate vss cap_cmim w=82u l=82u                          ; 10 pF
 
-XMrf  vref bp vdd vdd sg13_lv_pmos w=20u l=1u ng=2              ; 2.5 uA
-XRrf  vref vss vss rppd w=0.5u l=120u                           ; 62 kOhm, fold target shared by XMs and XMcn
-XMrk  refkeep bp vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1          ; 50 nA
-XMrr  refkeep refkeep vref vss sg13_lv_nmos w=20u l=0.5u ng=2   ; 4000 x XMrp, sets its gate
-XMrp  vref_f refkeep vref vss sg13_lv_nmos w=0.15u l=15u ng=1   ; about 2 GOhm, filters the fold target
-XCrf  vref_f vss cap_cmim w=58u l=58u                           ; 5 pF
+* PMOS CASCODE BIAS
+XRcascode_p     vdd cascode_p_ref vss rppd w=0.5u l=86u                       ; 45 kOhm, 0.11 V across XMload
+XMcascode_p_ref cascode_p cascode_p cascode_p_ref vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; 1/16 of XMcascode_p
+XMcascode_p_bias cascode_p bn vss vss sg13_hv_nmos w=7.8u l=2u ng=1          ; 2.5 uA
+
+* FOLD TARGET
+XMtarget          target_raw bp vdd vdd sg13_hv_pmos w=20u l=1u ng=2         ; 2.5 uA
+XRtarget          target_raw vss vss rppd w=0.5u l=114u                      ; 59 kOhm, splits the 0.3 V under pre between XMsink and XMcascode_n
+XMtarget_keep     target target_keep_gate target_raw vss sg13_lv_nmos w=0.15u l=15u ng=1 ; about 2 GOhm, filters the resistor noise
+XMtarget_keep_ref target_keep_gate target_keep_gate target_raw vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMtarget_keep, sets its gate
+XMtarget_keep_bias target_keep_gate bp vdd vdd sg13_hv_pmos w=0.4u l=1u ng=1 ; 50 nA
+XCtarget          target vss cap_cmim w=58u l=58u                            ; 5 pF
 
 * CASCODE REGULATION
-XMt   tail bp vdd vdd sg13_lv_pmos w=128u l=1u ng=16            ; 16 uA, sets the noise of the regulation
-XMa1  vcn fold tail tail sg13_hv_pmos w=120u l=0.6u ng=12           ; weak inversion, thick oxide for headroom and flicker
-XMa2  amir vref_f tail tail sg13_hv_pmos w=120u l=0.6u ng=12        ; matched to XMa1
-XMn2  amir amir vss vss sg13_lv_nmos w=2u l=8u ng=1             ; mirror load, low gm for low noise
-XMn1  vcn amir vss vss sg13_lv_nmos w=2u l=8u ng=1              ; matched to XMn2
-XMcl  vdd bn vcn vss sg13_lv_nmos w=1u l=1u ng=1               ; off in use, holds vcn near 0.3 V while pre is railed
-XCvcn vcn vss cap_cmim w=25.8u l=25.8u                         ; 1 pF, keeps the regulation below the main crossover
+* The amplifier holds the fold node on target, which gives the gain that the sink's low output
+* resistance takes away. Its noise reaches the output through that resistance, hence the current.
+XMtail        tail load_gate vdd vdd sg13_hv_pmos w=128u l=1u ng=16           ; 16 uA, sets the noise of the regulation
+XMregulation  cascode_n fold tail tail sg13_hv_pmos w=120u l=0.6u ng=12       ; weak inversion, thick oxide for flicker and for tail headroom
+XMreference   mirror target tail tail sg13_hv_pmos w=120u l=0.6u ng=12        ; matched to XMregulation
+XMmirror      mirror mirror vss vss sg13_lv_nmos w=2u l=8u ng=1               ; low gm for low noise
+XMmirror_out  cascode_n mirror vss vss sg13_lv_nmos w=2u l=8u ng=1            ; matched to XMmirror
+XMclamp       vdd bn cascode_n vss sg13_lv_nmos w=1u l=1u ng=1                ; off in use, holds cascode_n near 0.3 V while pre is railed
+XCregulation  cascode_n vss cap_cmim w=44.7u l=44.7u                          ; 3 pF, keeps the regulation slower than the main loop
 
 * FEEDBACK CAPACITOR
-XCf   in cfp cap_cmim w=25.8u l=25.8u                           ; 1 pF
+XCf in cf_plate cap_cmim w=25.8u l=25.8u                                      ; 1 pF
 
-* RESET SWITCHES
-XMs1  in s1 pre vss sg13_lv_nmos w=15u l=0.13u ng=2             ; keeps the reset loop stable, a few fC
-XMs2  cfp s2 vbase vss sg13_lv_nmos w=1u l=0.13u ng=1           ; charges Cf within the reset
-XMs3n cfp s3 pre vss sg13_lv_nmos w=4u l=0.13u ng=1             ; low end of pre
-XMs3p cfp s3_b pre vdd sg13_lv_pmos w=8u l=0.13u ng=1           ; high end of pre
+* PRESET SWITCHES
+XMS1  in s1 pre vss sg13_lv_nmos w=15u l=0.13u ng=2            ; 160 to 260 Ohm, 2 fC of channel charge
+XMS2  cf_plate s2 vbase vss sg13_lv_nmos w=1u l=0.13u ng=1     ; settles Cf well within the reset
+XMS3n cf_plate s3 pre vss sg13_lv_nmos w=4u l=0.13u ng=1       ; low end of pre
+XMS3p cf_plate s3_b pre vdd sg13_lv_pmos w=8u l=0.13u ng=1     ; high end of pre
 
 * NON-OVERLAP
-XMia_p rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; input buffer
-XMia_n rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMib_p early rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMib_n early rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMinput_p rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; also opens XMhold first
+XMinput_n rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; also opens XMhold first
+XMbuffer_p early rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; drives the delay line and S3 gate
+XMbuffer_n early rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives the delay line and S3 gate
 
-XMd1a_p tap1_b early vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1        ; slow stage
-XMd1a_n tap1_b early vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMd1b_p tap1 tap1_b vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
-XMd1b_n tap1 tap1_b vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMd2a_p tap2_b tap1 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1        ; slow stage
-XMd2a_n tap2_b tap1 vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMd2b_p tap2 tap2_b vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
-XMd2b_n tap2 tap2_b vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMd3a_p tap3_b tap2 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1        ; slow stage
-XMd3a_n tap3_b tap2 vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMd3b_p late tap3_b vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
-XMd3b_n late tap3_b vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+* Each stage delays by about 1 ns at typ.
+XMdelay1a_p tap1_b early vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1  ; long gate for delay
+XMdelay1a_n tap1_b early vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ; long gate for delay
+XMdelay1b_p tap1 tap1_b vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1   ; long gate for delay
+XMdelay1b_n tap1 tap1_b vss vss sg13_lv_nmos w=0.15u l=1u ng=1  ; long gate for delay
+XMdelay2a_p tap2_b tap1 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1   ; long gate for delay
+XMdelay2a_n tap2_b tap1 vss vss sg13_lv_nmos w=0.15u l=1u ng=1  ; long gate for delay
+XMdelay2b_p tap2 tap2_b vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1   ; long gate for delay
+XMdelay2b_n tap2 tap2_b vss vss sg13_lv_nmos w=0.15u l=1u ng=1  ; long gate for delay
+XMdelay3a_p tap3_b tap2 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1   ; long gate for delay
+XMdelay3a_n tap3_b tap2 vss vss sg13_lv_nmos w=0.15u l=1u ng=1  ; long gate for delay
+XMdelay3b_p late tap3_b vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1   ; long gate for delay
+XMdelay3b_n late tap3_b vss vss sg13_lv_nmos w=0.15u l=1u ng=1  ; long gate for delay
 
 * S1 on while tap1 and late are high
-XMg1_pa s1_b tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMg1_pb s1_b late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMg1_na s1_b tap1 g1x vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMg1_nb g1x late vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMo1_p s1 s1_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMo1_n s1 s1_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMs1_nand_pa s1_b tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; small gate
+XMs1_nand_pb s1_b late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; small gate
+XMs1_nand_na s1_b tap1 s1_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 ; stacked, twice minimum
+XMs1_nand_nb s1_stack late vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; stacked, twice minimum
+XMs1_driver_p s1 s1_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; 1 ns edge on the S1 gate
+XMs1_driver_n s1 s1_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; 1 ns edge on the S1 gate
 
 * S2 on while tap2 and late are high
-XMg2_pa s2_b tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMg2_pb s2_b late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMg2_na s2_b tap2 g2x vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMg2_nb g2x late vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMo2_p s2 s2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMo2_n s2 s2_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMs2_nand_pa s2_b tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; small gate
+XMs2_nand_pb s2_b late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; small gate
+XMs2_nand_na s2_b tap2 s2_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 ; stacked, twice minimum
+XMs2_nand_nb s2_stack late vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; stacked, twice minimum
+XMs2_driver_p s2 s2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; small switch gate
+XMs2_driver_n s2 s2_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; small switch gate
 
 * S3 on while early and late are low
-XMg3_pa g3x early vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMg3_pb s3 late g3x vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMg3_na s3 early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMg3_nb s3 late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMo3_p s3_b s3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMo3_n s3_b s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMs3_nor_pa s3_stack early vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; stacked, twice the inverter
+XMs3_nor_pb s3 late s3_stack vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; stacked, twice the inverter
+XMs3_nor_na s3 early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; minimum
+XMs3_nor_nb s3 late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; minimum
+XMs3_inverter_p s3_b s3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; drives the S3 PMOS
+XMs3_inverter_n s3_b s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; drives the S3 PMOS
 
 * WIRE LOADS
-Cw_in    in vss 60f
-Cw_d1    d1 vss 60f
-Cw_fold  fold vss 40f
-Cw_pre   pre vss 20f
-Cw_load  load vss 10f
-Cw_lgate lgate vss 20f
-Cw_vcn   vcn vss 5f
-Cw_vref  vref_f vss 5f
-Cw_vcp   vcp vss 5f
-Cw_sgate sgate vss 5f
-Cw_cfp   cfp vss 5f
-Cb_cfp   cfp vss 5f                                             ; Cf bottom plate over substrate
+Cw_in        in vss 60f
+Cw_m1_drain  m1_drain vss 60f
+Cw_fold      fold vss 40f
+Cw_pre       pre vss 20f
+Cw_load      load vss 10f
+Cw_load_gate load_gate vss 20f
+Cw_sink_gate sink_gate vss 10f
+Cw_cascode_n cascode_n vss 5f
+Cw_cascode_p cascode_p vss 5f
+Cw_target    target vss 5f
+Cw_tail      tail vss 5f
+Cw_mirror    mirror vss 5f
+Cw_cf_plate  cf_plate vss 5f
+Cw_s1        s1 vss 5f
+Cw_s3        s3 vss 3f
+Cw_s3_b      s3_b vss 3f
+Cb_cf_plate  cf_plate vss 5f                                    ; Cf bottom plate over substrate
 .ends preamp

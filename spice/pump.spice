@@ -43,39 +43,24 @@ XM1 drive_bar drive vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; light load
 XM2 drive_bar drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; balanced with XM1
 
 * LEVEL SHIFTER
+* The side pulled down moves first and the side pulled up follows it, so the switch on
+* shift_bar is always off before the one behind shift turns on.
 XM3 shift_bar drive vss vss sg13_hv_nmos w=2u l=0.45u ng=2 ; beats XM5 with 1.08 V on its gate
 XM4 shift drive_bar vss vss sg13_hv_nmos w=2u l=0.45u ng=2 ; beats XM6 with 1.08 V on its gate
-XM5 shift_bar shift vph vph sg13_hv_pmos w=0.5u l=0.8u ng=1 ; weak, short crowbar
+XM5 shift_bar shift vph vph sg13_hv_pmos w=0.5u l=0.8u ng=1 ; weak, late turn-on of XM20
 XM6 shift shift_bar vph vph sg13_hv_pmos w=0.5u l=0.8u ng=1 ; weak, short crowbar
 
-* BREAK BEFORE MAKE
-* gate_p falls only once gate_n is low, and gate_n rises only once gate_p is high.
-XM7 gate_p shift nand_stack vss sg13_hv_nmos w=1u l=0.45u ng=1 ; pulls XM19 on in 1 ns
-XM8 nand_stack gate_n_bar vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; as XM7
-XM9 gate_p shift vph vph sg13_hv_pmos w=1u l=0.4u ng=1 ; turns XM19 off first
-XM10 gate_p gate_n_bar vph vph sg13_hv_pmos w=1u l=0.4u ng=1 ; as XM9
-XM11 gate_n shift vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; turns XM20 off first
-XM12 gate_n gate_p_bar vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as XM11
-XM13 gate_n shift nor_stack vph sg13_hv_pmos w=1u l=0.4u ng=1 ; small load on shift
-XM14 nor_stack gate_p_bar vph vph sg13_hv_pmos w=1u l=0.4u ng=1 ; as XM13
-
-* FEEDBACK INVERTERS
-* Both are skewed so that each switch is well off before the other gate moves.
-XM15 gate_p_bar gate_p vss vss sg13_hv_nmos w=0.5u l=1u ng=1 ; weak, trips high
-XM16 gate_p_bar gate_p vph vph sg13_hv_pmos w=1u l=0.4u ng=1 ; strong against XM15
-XM17 gate_n_bar gate_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; strong against XM18
-XM18 gate_n_bar gate_n vph vph sg13_hv_pmos w=0.5u l=1u ng=1 ; weak, trips low
+* PMOS GATE
+XM7 gate_p shift vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; turns XM19 on after shift rises
+XM8 gate_p shift vph vph sg13_hv_pmos w=2u l=0.4u ng=1 ; turns XM19 off well before XM5 lifts shift_bar
 
 * PLATE SWITCHES
-XM19 bottom gate_p vph vph sg13_hv_pmos w=3u l=0.4u ng=2 ; 2.8 kOhm at slow_hot, plate settles in 8.5 ns
-XM20 bottom gate_n vpl vss sg13_hv_nmos w=1u l=0.45u ng=1 ; 2.8 kOhm at slow_hot, matches XM19
+XM19 bottom gate_p vph vph sg13_hv_pmos w=3u l=0.4u ng=2 ; 2.3 kOhm, 0.1 % in 8 ns at slow_hot
+XM20 bottom shift_bar vpl vss sg13_hv_nmos w=1u l=0.45u ng=1 ; 2.8 kOhm, 0.1 % in 8 ns at slow_hot
 
 * WIRE LOADS
 Cw_drive_bar drive_bar vss 1f
 Cw_shift shift vss 2f
-Cw_shift_bar shift_bar vss 2f
+Cw_shift_bar shift_bar vss 3f
 Cw_gate_p gate_p vss 2f
-Cw_gate_n gate_n vss 2f
-Cw_gate_p_bar gate_p_bar vss 1f
-Cw_gate_n_bar gate_n_bar vss 1f
 .ends pump_driver

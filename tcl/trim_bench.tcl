@@ -12,10 +12,9 @@ namespace eval ::ludex::trim_bench {
     variable trial 0
 }
 
-# Slot timing of a trial: slot rises at 0.45 us, so tick 0 starts at 0.6 us and the charge
-# arrives at tick 7 (2.0 us). The code is read at tick 10.5. A first quantum may still leave up to
-# tick 15, but only for a charge that leakage (0.1 fC/us) carries over the threshold by then, so
-# stopping early moves the firing charge by less than 0.5 fC and saves a third of the run.
+# Slot timing of a trial: slot rises at 0.45 us, so tick 0 starts at 0.6 us, the charge arrives
+# at tick 7 (2.0 us) and the code is read at tick 15.5, after the last edge that may send a
+# first quantum.
 proc ::ludex::trim_bench::deck {code charge_fc} {
     variable cinj
     variable cal_high
@@ -54,11 +53,11 @@ Rcal cal_board cal 50
 
 .control
 save v(code0) v(code1) v(code2)
-tran 20n 2.8u
+tran 20n 3.8u
 unlet c0 c1 c2
-meas tran c0 find v(code0) at=2.7u
-meas tran c1 find v(code1) at=2.7u
-meas tran c2 find v(code2) at=2.7u
+meas tran c0 find v(code0) at=3.7u
+meas tran c1 find v(code1) at=3.7u
+meas tran c2 find v(code2) at=3.7u
 let code = (c0 gt 0.5) + 2 * (c1 gt 0.5) + 4 * (c2 gt 0.5)
 echo "result code $&code"
 .endc

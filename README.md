@@ -1,0 +1,63 @@
+# Ludex readout channel
+
+Ludex is a hard-macro readout channel for a pulsed X-ray pixel detector in IHP SG13G2 at 1.2 V.
+A charge preamplifier integrates the charge of one detector column. Beyond 0.49 pC the
+discriminator fires and a zero-balance charge pump, driven by a 3-bit sequencer, removes one
+0.4375 pC quantum per 200 ns clock, so one channel covers 3.5 pC in eight ranges. A CDS sampler
+with an RC of about 250 ns and a PMOS source follower hand the residual to an external ADC. The
+charge is `code x 0.4375 pC + residual`.
+
+```
+ detector       +------------ preamp -------------+        +-------- sampler ---------+
+ 15 pF, 50 Ohm  | M1 thick-oxide PMOS, NMOS fold  |  pre   | R 12.5k   Cc 40p          |  s  follower
+ 100 pA    in --+--|>-----------------------------+--+-----+--/\/\--+--||--+----------+--- PMOS SF --- out
+           |    | Cf 1p, preset switches S1 S2 S3 |  |     | bypass | park  clamp, Cg 40p|     80 pF (ADC, 10 pF)
+  cal -||--+    +---------------------------------+  |     +--------+------------------+
+  Cinj 0.5p|                                         |
+           +-- pump: 7 x 218.75 fF, vpl 0 V -> vph 2.0 V      discriminator (NMOS input, 3-bit trim DAC)
+           |    <--- pump[6:0] ---+                  +---> compared with vthr ---> comp
+           |                      |                                                 |
+           +-------------- sequencer (5 MHz, SystemVerilog) <-----------------------+---> code[2:0], ovf
+```
+
+The circuits are hand-written SPICE subcircuits on the kit's devices, one block per file in
+`spice/`. The sequencer is synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through
+d_cosim with Icarus. Benches are plain ngspice decks in `benches/`, and the noise estimate and
+the trim search are Tcl in `tcl/`.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all set-up on a fresh machine of this project's kind (Debian with the open
+EDA tools and `$PDK_ROOT/ihp-sg13g2`):
+
+```
+make function    # the channel's main bench at typical: codes and residuals of ten slots
+make test        # the Tcl tests, then signoff run on every configuration, as CI runs them
+```
+
+`make bench BENCH=noise CORNER=slow_hot` runs one bench at one corner while designing.
+
+## Tools
+
+The project needs `signoff`, the machine's tested sign-off command, which runs the benches at
+the corners and mismatch samples of `signoff/channel.limits.toml` and holds each figure to the
+specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is on the list in `signoff/pending`, which CI prints. It also needs ngspice 45 with
+the Icarus co-simulation library (`ivlng`), Icarus Verilog, and Tcl 8.6 with tcltest, which
+`scripts/setup.sh` installs from Debian when missing.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `spice/` | one block per file, `core.spice` (pump and discriminator) and `channel.spice` |
+| `rtl/` | the sequencer and its d_cosim wrapper |
+| `benches/` | ngspice decks and the board around the channel |
+| `tcl/` | noise integration, trim search, measurements and the command benches |
+| `tests/` | Tcl tests, `cases/` they read, `faults/` planted in copies |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes and budgets |
