@@ -46,7 +46,8 @@ while k lt 12
   meas tran c1 find v(code1) at=$&tread
   meas tran c2 find v(code2) at=$&tread
   let code = (c0 gt 0.5) + 2 * (c1 gt 0.5) + 4 * (c2 gt 0.5)
-  echo "point $&charge[$&k] $&outk $&code"
+  let charge_k = charge[k]
+  echo "point $&charge_k $&outk $&code"
   let k = k + 1
 end
 .endc

@@ -41,6 +41,14 @@ let least = 1
 let im1 = 0
 let idd = 0
 let n = 0
+let m1 = 0
+let mc1 = 0
+let ms = 0
+let mcn = 0
+let mcp = 0
+let ml = 0
+let ma1 = 0
+let mt = 0
 
 * GAIN FROM VBASE TO VBASE + 0.44 V
 * The gain is v(pre)/v(in) at 1 Hz with a test current into in, where Cf and the
@@ -75,14 +83,23 @@ while n lt 2
   let correction = (target - v(pre)) / 1e9
   alter ipos dc = @ipos[dc] + correction
   op
+* A device that cannot be read leaves -1e6, so the figure fails instead of passing.
+  let m1 = -1e6
+  let mc1 = -1e6
+  let ms = -1e6
+  let mcn = -1e6
+  let mcp = -1e6
+  let ml = -1e6
+  let ma1 = -1e6
+  let mt = -1e6
   let m1 = 1000 * (@n.xpre.xm1.nsg13_hv_pmos[vds] - @n.xpre.xm1.nsg13_hv_pmos[vdss])
   let mc1 = 1000 * (@n.xpre.xmcascode.nsg13_lv_pmos[vds] - @n.xpre.xmcascode.nsg13_lv_pmos[vdss])
   let ms = 1000 * (@n.xpre.xmsink.nsg13_hv_nmos[vds] - @n.xpre.xmsink.nsg13_hv_nmos[vdss])
   let mcn = 1000 * (@n.xpre.xmcascode_n.nsg13_lv_nmos[vds] - @n.xpre.xmcascode_n.nsg13_lv_nmos[vdss])
   let mcp = 1000 * (@n.xpre.xmcascode_p.nsg13_lv_pmos[vds] - @n.xpre.xmcascode_p.nsg13_lv_pmos[vdss])
-  let ml = 1000 * (@n.xpre.xmload.nsg13_hv_pmos[vds] - @n.xpre.xmload.nsg13_lv_pmos[vdss])
+  let ml = 1000 * (@n.xpre.xmload.nsg13_hv_pmos[vds] - @n.xpre.xmload.nsg13_hv_pmos[vdss])
   let ma1 = 1000 * (@n.xpre.xmregulation.nsg13_hv_pmos[vds] - @n.xpre.xmregulation.nsg13_hv_pmos[vdss])
-  let mt = 1000 * (@n.xpre.xmtail.nsg13_hv_pmos[vds] - @n.xpre.xmtail.nsg13_lv_pmos[vdss])
+  let mt = 1000 * (@n.xpre.xmtail.nsg13_hv_pmos[vds] - @n.xpre.xmtail.nsg13_hv_pmos[vdss])
   echo "pre $&v(pre) V, Vds - Vdsat in mV: M1 $&m1 cascode $&mc1 sink $&ms cascode_n $&mcn cascode_p $&mcp load $&ml regulation $&ma1 tail $&mt"
   let least = m1
   if mc1 lt least

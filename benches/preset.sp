@@ -22,7 +22,8 @@ save v(out) v(pre) v(vbase)
 tran 20n 24u
 
 unlet offset out0 out1 out2
-meas tran offset find v(pre)-v(vbase) at=2.6u
+let baseline_error = v(pre) - v(vbase)
+meas tran offset find baseline_error at=2.6u
 meas tran out0 avg v(out) from=7.6u to=7.8u
 meas tran out1 avg v(out) from=15.6u to=15.8u
 meas tran out2 avg v(out) from=23.6u to=23.8u

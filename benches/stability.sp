@@ -1,8 +1,6 @@
 preamp loop gain, integrating and in reset
 .include spice/preamp.spice
 
-.param vbase_v=0.3
-
 * SUPPLY AND BIAS
 vvdd vdd 0 {vdd}
 ibn_i 0 bn_i 5u
@@ -11,7 +9,7 @@ ibn_r 0 bn_r 5u
 ibp_r bp_r 0 5u
 
 * REFERENCES
-vvb vbase_src 0 {vbase_v}
+vvb vbase_src 0 0.3
 Rvb_i vbase_src vbase_i 100
 Cvb_i vbase_i 0 100n
 Rvb_r vbase_src vbase_r 100
@@ -81,6 +79,8 @@ set noaskquit
 * pre is moved to vbase + 0.2 V by the current through the 1 GOhm path, two passes.
 let vbase_v = 0.3
 let target = vbase_v + 0.2
+let im1 = 0
+let im1r = 0
 op
 set ipos_a = "$&v(in_i)"
 alter ipos dc = ( target - $ipos_a ) / 1e9
@@ -97,8 +97,9 @@ let im1r = 1e6 * @n.xpre_r.xm1.nsg13_hv_pmos[ids]
 set im1_reset_ua = "$&im1r"
 
 * TWO-PORT AT IN AND PRE
-* Unit currents into in, then into pre. The loop gain is the return ratio of the
-* non-reciprocal part of the two-port admittance, Y21 - Y12.
+* Both loops close inside the block, so no probe can be put in them. Unit currents go into in,
+* then into pre, and the loop gain is the return ratio of the non-reciprocal part (Y21 - Y12)
+* of the admittance seen at the two pins with every load attached.
 alter iin_i acmag = 1
 alter iin_r acmag = 1
 ac dec 20 1k 10G
@@ -167,8 +168,8 @@ echo "fc_reset_mhz = $&fc_reset_mhz"
 echo "pm_integrating_deg = $&pm_integrating_deg"
 echo "pm_reset_deg = $&pm_reset_deg"
 
-let low = 0.3 + 0.05
-let high = 0.3 + 0.44
+let low = vbase_v + 0.05
+let high = vbase_v + 0.44
 let railed = ($vpre lt low) or ($vpre gt high)
 let off_bias = abs($im1_ua - 850) gt 85
 if railed

@@ -41,3 +41,29 @@ trim trial also stops at tick 10.5 in place of tick 15.5.
 
 The co-simulated logic cannot be restarted inside one ngspice session, so each trim trial is an
 ngspice run of its own. The cost is the parse time of about 1.5 s a trial.
+
+Operating point of the co-simulated logic
+-----------------------------------------
+
+The first trim trials started with ``in`` near 0.1 V, and the reset had not brought it back by
+the time the slot began. d_cosim holds every output low at the operating point, before the
+logic runs, so the operating point was found with the preamplifier out of reset and ``in``
+floating. The phases that must be asserted at the operating point (reset, park, clamp) now
+leave the d_cosim wrapper inverted and are inverted back in the netlist, so the operating point
+is the reset state.
+
+Output drive of the preamplifier into the sampler
+-------------------------------------------------
+
+The plan drives the sampler's 12.5 kOhm resistor and, during bypass, its 40 pF directly from
+``pre``, whose only upward drive is the 40 uA output branch. A step of 0.5 V at ``pre`` already
+draws 40 uA into the resistor, so ``pre`` rises only as fast as the Cc plate follows it. The
+first trim trials, which read the code at tick 10.5, saw no firing at all, because ``pre`` needed
+about 1 us to cross the threshold. The trim trial now reads the code at tick 15.5. The same limit
+sets the full-scale settling (1.8 to 1.9 us at typical, against the design target of 1.8 us) and
+the 0.2 pC preset case of the review, where the bypass tick cannot charge the plate in time
+(11 fC moved against 2 fC). Parking the plate at vdd, so that the bypass tick only sinks current,
+was tried and made it worse (126 mV off vbase at tick 2, 15 fC moved), because ``pre`` is then
+thrown to the top rail and recovers slowly, so the park level stays at vbase. The fix is more
+upward drive at ``pre`` (a larger output branch, or a class AB output), paid for in the power
+budget.

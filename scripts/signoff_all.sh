@@ -11,11 +11,10 @@ for config in signoff/*.toml; do
     signoff run "$config"
     result=$?
     echo "signoff run $config: exit $result after $(( $(date +%s) - start )) s"
-    report="build/signoff/$name/report.json"
-    if [ -f "$report" ]; then
-        python3 scripts/bench_times.py "$report" || status=1
+    if [ -d "build/signoff/$name/spec" ]; then
+        python3 scripts/bench_times.py "build/signoff/$name/spec" || status=1
     else
-        echo "no report at $report" >&2
+        echo "no bench folders in build/signoff/$name/spec" >&2
         status=1
     fi
     [ "$result" -eq 0 ] || status=1

@@ -2,49 +2,49 @@
 .subckt preamp in pre vbase rst bn bp vdd vss
 
 * INPUT
-XM1       m1_drain in vdd vdd sg13_hv_pmos w=3000u l=0.45u ng=300       ; flicker area and 14 mS, 10 um fingers keep the gate resistance low
+XM1       m1_drain in vdd vdd sg13_hv_pmos w=3000u l=0.45u ng=300       ; flicker area and 13 mS, 10 um fingers keep the gate resistance low
 XMcascode fold vss m1_drain vdd sg13_lv_pmos w=400u l=0.13u ng=40       ; moves the drain capacitance of M1 off the fold node
 
 * FOLD AND OUTPUT BRANCH
 XMsink      fold sink_gate vss vss sg13_hv_nmos w=3200u l=2u ng=320   ; 890 uA at the edge of saturation, long for flicker and output resistance
 XMcascode_n pre cascode_n fold vss sg13_lv_nmos w=60u l=0.3u ng=6     ; weak inversion, low saturation voltage at 40 uA
 XMcascode_p pre cascode_p load vdd sg13_lv_pmos w=160u l=0.5u ng=16   ; weak inversion, low saturation voltage at 40 uA
-XMload      load load_gate vdd vdd sg13_hv_pmos w=320u l=1u ng=32     ; 8 x XMload_ref, 40 uA, thick oxide leaks no gate current
+XMload      load load_gate vdd vdd sg13_hv_pmos w=680u l=1u ng=68     ; 40 uA from 5 uA, thick oxide leaks no gate current onto load_gate
 
 * SINK BIAS
 * The sink gate is held on XCsink through the slot and refreshed during reset, so the noise of
 * the bias pins never reaches the 890 uA sink. XMsink_keep only defines its DC level.
-XMsink_ref       bn bn vss vss sg13_hv_nmos w=17.4u l=2u ng=2                ; 1/178 of XMsink at its fold voltage
+XMsink_ref       bn bn vss vss sg13_hv_nmos w=16.6u l=2u ng=2                ; sets XMsink to 890 uA at its fold voltage
 XMhold           sink_gate rst_b bn sink_gate sg13_hv_pmos w=10u l=0.45u ng=2 ; 200 ns with XCsink, thick oxide leaks no gate current
 XMsink_keep      sink_gate sink_keep_gate bn bn sg13_lv_pmos w=0.15u l=15u ng=1 ; about 2 GOhm in weak inversion
 XMsink_keep_ref  sink_keep_gate sink_keep_gate bn bn sg13_lv_pmos w=20u l=0.5u ng=2 ; 4000 x XMsink_keep, sets its gate
-XMsink_keep_bias sink_keep_gate bn vss vss sg13_hv_nmos w=0.8u l=20u ng=1    ; 50 nA
+XMsink_keep_bias sink_keep_gate bn vss vss sg13_hv_nmos w=1.6u l=20u ng=1    ; 50 nA
 XCsink           sink_gate vss cap_cmim w=115u l=115u                        ; 20 pF, keeps the keeper noise below the slot band
 
 * LOAD BIAS
-XMload_ref       bp bp vdd vdd sg13_hv_pmos w=40u l=1u ng=4                  ; 5 uA diode
-XMload_keep      load_gate load_keep_gate bp bp sg13_lv_pmos w=0.15u l=15u ng=1 ; about 2 GOhm, filters the noise of bp
-XMload_keep_ref  load_keep_gate load_keep_gate bp bp sg13_lv_pmos w=20u l=0.5u ng=2 ; 4000 x XMload_keep, sets its gate
-XMload_keep_bias load_keep_gate bn vss vss sg13_hv_nmos w=0.8u l=20u ng=1    ; 50 nA
+XMload_ref       bp bp vdd vdd sg13_hv_pmos w=80u l=1u ng=8                  ; 5 uA diode, weak inversion
+XMload_keep      load_gate load_keep_gate bp vss sg13_lv_nmos w=0.15u l=15u ng=1 ; about 2 GOhm, filters the noise of bp
+XMload_keep_ref  load_keep_gate load_keep_gate bp vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMload_keep, sets its gate
+XMload_keep_bias load_keep_gate bp vdd vdd sg13_hv_pmos w=0.8u l=1u ng=1    ; 50 nA
 XCload           load_gate vss cap_cmim w=82u l=82u                          ; 10 pF
 
 * PMOS CASCODE BIAS
-XRcascode_p     vdd cascode_p_ref vss rppd w=0.5u l=86u                       ; 45 kOhm, 0.11 V across XMload
+XRcascode_p     vdd cascode_p_ref vss rppd w=0.5u l=110u                      ; 57 kOhm, 0.14 V across XMload
 XMcascode_p_ref cascode_p cascode_p cascode_p_ref vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; 1/16 of XMcascode_p
 XMcascode_p_bias cascode_p bn vss vss sg13_hv_nmos w=7.8u l=2u ng=1          ; 2.5 uA
 
 * FOLD TARGET
-XMtarget          target_raw bp vdd vdd sg13_hv_pmos w=20u l=1u ng=2         ; 2.5 uA
+XMtarget          target_raw bp vdd vdd sg13_hv_pmos w=40u l=1u ng=4         ; 2.5 uA
 XRtarget          target_raw vss vss rppd w=0.5u l=114u                      ; 59 kOhm, splits the 0.3 V under pre between XMsink and XMcascode_n
 XMtarget_keep     target target_keep_gate target_raw vss sg13_lv_nmos w=0.15u l=15u ng=1 ; about 2 GOhm, filters the resistor noise
 XMtarget_keep_ref target_keep_gate target_keep_gate target_raw vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMtarget_keep, sets its gate
-XMtarget_keep_bias target_keep_gate bp vdd vdd sg13_hv_pmos w=0.4u l=1u ng=1 ; 50 nA
+XMtarget_keep_bias target_keep_gate bp vdd vdd sg13_hv_pmos w=0.8u l=1u ng=1 ; 50 nA
 XCtarget          target vss cap_cmim w=58u l=58u                            ; 5 pF
 
 * CASCODE REGULATION
 * The amplifier holds the fold node on target, which gives the gain that the sink's low output
 * resistance takes away. Its noise reaches the output through that resistance, hence the current.
-XMtail        tail load_gate vdd vdd sg13_hv_pmos w=128u l=1u ng=16           ; 16 uA, sets the noise of the regulation
+XMtail        tail load_gate vdd vdd sg13_hv_pmos w=256u l=1u ng=32           ; 16 uA, sets the noise of the regulation
 XMregulation  cascode_n fold tail tail sg13_hv_pmos w=120u l=0.6u ng=12       ; weak inversion, thick oxide for flicker and for tail headroom
 XMreference   mirror target tail tail sg13_hv_pmos w=120u l=0.6u ng=12        ; matched to XMregulation
 XMmirror      mirror mirror vss vss sg13_lv_nmos w=2u l=8u ng=1               ; low gm for low noise

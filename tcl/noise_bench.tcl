@@ -33,7 +33,34 @@ proc ::ludex::noise_bench::deck {state output} {
     foreach {name level} $controls {
         append sources "V$name $name 0 \{$level*vdd\}\n"
     }
-    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+    # transfer figures only in the integrating state, where s and out follow pre
+    set ac ""
+    if {$state eq "integrating"} {
+        set ac [string map [list @FSTOP@ $f_stop] {ac dec 20 1 @FSTOP@
+let zpre = vm(pre)
+let ratio_s = vm(s) / vm(pre)
+let ratio_out = vm(out) / vm(s)
+unlet z100k k_low a_sf
+meas ac z100k find zpre at=100k
+meas ac k_low find ratio_s at=1k
+meas ac a_sf find ratio_out at=100k
+let half_power = k_low / sqrt(2)
+unlet f3db
+meas ac f3db when ratio_s=$&half_power fall=1
+echo "result z100k $&z100k"
+echo "result k_low $&k_low"
+echo "result a_sf $&a_sf"
+echo "result f3db $&f3db"
+let c_probe_cc = abs(imag(i(vcc_probe))) / (2 * pi * frequency)
+let c_probe_cg = abs(imag(i(vcg_probe))) / (2 * pi * frequency)
+unlet cc cg
+meas ac cc find c_probe_cc at=100k
+meas ac cg find c_probe_cg at=100k
+echo "result cc $&cc"
+echo "result cg $&cg"
+}]
+    }
+    return [string map [list @AC@ $ac @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
         @ROOT@ $root @SOURCES@ $sources @OUTPUT@ $output @FSTOP@ $f_stop @STATE@ $state \
         @CC@ $cc_size @CG@ $cg_size] {* noise of the channel, @STATE@
 .include @HEADER@
@@ -74,29 +101,7 @@ let im1 = abs(@n.xdut.xpreamp.xm1.nsg13_hv_pmos[ids]) * 1e6
 echo "result vpre $&vpre"
 echo "result vin $&vin"
 echo "result im1_ua $&im1"
-ac dec 20 1 @FSTOP@
-let zpre = vm(pre)
-let ratio_s = vm(s) / vm(pre)
-let ratio_out = vm(out) / vm(s)
-unlet z100k k_low a_sf
-meas ac z100k find zpre at=100k
-meas ac k_low find ratio_s at=1k
-meas ac a_sf find ratio_out at=100k
-let half_power = k_low / sqrt(2)
-unlet f3db
-meas ac f3db when ratio_s=$&half_power fall=1
-echo "result z100k $&z100k"
-echo "result k_low $&k_low"
-echo "result a_sf $&a_sf"
-echo "result f3db $&f3db"
-let c_probe_cc = abs(imag(i(vcc_probe))) / (2 * pi * frequency)
-let c_probe_cg = abs(imag(i(vcg_probe))) / (2 * pi * frequency)
-unlet cc cg
-meas ac cc find c_probe_cc at=100k
-meas ac cg find c_probe_cg at=100k
-echo "result cc $&cc"
-echo "result cg $&cg"
-noise v(@OUTPUT@) Iac dec 20 1 @FSTOP@ 1
+@AC@noise v(@OUTPUT@) Iac dec 20 1 @FSTOP@ 1
 setplot noise1
 set filetype=ascii
 write noise_@STATE@.raw
@@ -108,7 +113,11 @@ write noise_@STATE@.raw
 proc ::ludex::noise_bench::simulate {state output} {
     global env
     set log [::ludex::spice::run $env(SIGNOFF_DIR) noise_$state [deck $state $output]]
-    set results [::ludex::spice::results $log {vpre vin im1_ua z100k k_low a_sf f3db cc cg}]
+    set names {vpre vin im1_ua}
+    if {$state eq "integrating"} {
+        lappend names z100k k_low a_sf f3db cc cg
+    }
+    set results [::ludex::spice::results $log $names]
     set plot [::ludex::spice::raw [file join $env(SIGNOFF_DIR) noise_$state.raw]]
     return [list $results $plot]
 }
