@@ -36,8 +36,7 @@ sets it. The logic's drivers and receivers became the kit's inverters in place o
 the polarity restored in the bridges, and the pump's break-before-make driver went from 20 to 10
 transistors. The lighter driver relies on the order in which its level shifter moves (the side
 pulled down moves first) rather than on an interlock. The quanta bench showed no loss: the charge
-drawn from vph per edge fell from 518 to 491 fC, so the old driver's crowbar was larger. The
-trim trial also stops at tick 10.5 in place of tick 15.5.
+drawn from vph per edge fell from 518 to 491 fC, so the old driver's crowbar was larger.
 
 The co-simulated logic cannot be restarted inside one ngspice session, so each trim trial is an
 ngspice run of its own. The cost is the parse time of about 1.5 s a trial.
@@ -58,8 +57,9 @@ Output drive of the preamplifier into the sampler
 The plan drives the sampler's 12.5 kOhm resistor and, during bypass, its 40 pF directly from
 ``pre``, whose only upward drive is the 40 uA output branch. A step of 0.5 V at ``pre`` already
 draws 40 uA into the resistor, so ``pre`` rises only as fast as the Cc plate follows it. The
-first trim trials, which read the code at tick 10.5, saw no firing at all, because ``pre`` needed
-about 1 us to cross the threshold. The trim trial now reads the code at tick 15.5. The same limit
+trim trials were first cut to read the code at tick 10.5 and then saw no firing at all, because
+``pre`` needed about 1 us to cross the threshold. The trim trial reads the code at tick 15.5,
+after the last edge that may send a first quantum. The same limit
 sets the full-scale settling (1.8 to 1.9 us at typical, against the design target of 1.8 us) and
 the 0.2 pC preset case of the review, where the bypass tick cannot charge the plate in time
 (11 fC moved against 2 fC). Parking the plate at vdd, so that the bypass tick only sinks current,
@@ -67,3 +67,44 @@ was tried and made it worse (126 mV off vbase at tick 2, 15 fC moved), because `
 thrown to the top rail and recovers slowly, so the park level stays at vbase. The fix is more
 upward drive at ``pre`` (a larger output branch, or a class AB output), paid for in the power
 budget.
+
+Gate current in the preamplifier's bias filters
+-----------------------------------------------
+
+The fold sink and the PMOS load take their gates through filters of about 2 GOhm, so that the
+bias pins' noise stays out of the 890 uA sink and the 40 uA load. A thin-oxide sink of 3200 um
+width draws about 0.4 nA of gate current, and a thin-oxide load leaked enough to run at 10 uA in
+place of 40 uA. Both are thick-oxide devices now, and the sink gate is refreshed on a 20 pF
+capacitor during reset, because no kit resistor gives the RC that a plain filter would need.
+
+Headroom at the slow corners
+----------------------------
+
+The plan's swing budget takes 4 Ut for a cascode in weak inversion. The kit's own saturation
+voltage for these devices at slow_hot is 0.125 to 0.135 V, so a stack of four devices with
+0.55 V of swing and 30 mV of margin each needs about 1.17 V, more than 1.08 V. The shortfall
+was put at the top of the swing, where no gain is required: ``preamp_op`` gives -33 mV at
+slow_hot and -4 mV at slow_cold, on the PMOS cascode at ``pre`` = vbase + 0.55 V, with at least
+79.6 dB of gain from vbase to vbase + 0.44 V at every corner. The headroom row stays open.
+
+Kickback of the sampler after saturation
+----------------------------------------
+
+With the sampler on ``pre``, ``pre`` sits 45 to 55 mV above its final value 100 ns after the last
+quantum of a saturating charge, where the review estimated 30 mV. The Cc plate charged toward
+the rail returns through about 1.8 kOhm of closed-loop output resistance, which M1's gm and the
+feedback factor set. The bypass tick after pumping removes it, but near the threshold the
+comparator can see it at the next falling edge. No bench has shown an extra quantum from it yet.
+
+Charge lost by the integration method
+-------------------------------------
+
+The first whole run failed every slot-based bench at fast_cold: ``pre`` sat 219 mV above vbase
+at tick 2, codes came out wrong, and the linearity bench saw the pump fire inside the first
+range. Probing the release of the preset showed the switches in the right order and no current
+through S1, yet about 210 fC left ``in`` in the 500 ns after release. The same deck gave the right
+baseline with a 1 ns output step and the wrong one with 2 ns or 20 ns, and tighter ``reltol`` or
+``chgtol`` did not help. The trapezoidal rule does not conserve the charge of the kit's nonlinear
+device capacitances over the long steps that follow a fast edge, and ``in`` has no DC path to
+restore it. Every run now uses ``method=gear``, which gave the right baseline at the 20 ns step
+for about 20 % more time.

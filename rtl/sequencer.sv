@@ -71,16 +71,14 @@ module sequencer #(
     end else begin
       active <= active_next;
       tick   <= tick_next;
-      if (!slot) begin
+      if (!slot || start) begin
         pump    <= 7'd0;
         pumping <= 1'b0;
         done    <= 1'b0;
-      end else if (start) begin
-        code    <= 3'd0;
-        pump    <= 7'd0;
-        ovf     <= 1'b0;
-        pumping <= 1'b0;
-        done    <= 1'b0;
+        if (start) begin
+          code <= 3'd0;
+          ovf  <= 1'b0;
+        end
       end else begin
         if (fire) begin
           code    <= code + 3'd1;
