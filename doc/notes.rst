@@ -108,3 +108,13 @@ baseline with a 1 ns output step and the wrong one with 2 ns or 20 ns, and tight
 device capacitances over the long steps that follow a fast edge, and ``in`` has no DC path to
 restore it. Every run now uses ``method=gear``, which gave the right baseline at the 20 ns step
 for about 20 % more time.
+
+Two quanta on one clock edge
+----------------------------
+
+With gear integration, the function bench reported one extra quantum at typ and at slow_cold,
+in the range that needs two quanta. The trace showed two pump bits rising on the same clock
+edge. The receiver bridge had a band between its two thresholds in which it reads unknown, and
+when a time point fell inside that band on a clock edge, the logic saw 0 to X and X to 1 as two
+rising edges and shifted the pump register twice. The bridge now has a single threshold at half
+the supply, as a real input buffer does.

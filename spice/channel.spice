@@ -67,7 +67,9 @@ xdr_ovf ovf ovf_b vdd vss sg13g2_inv_4
 
 * The bridges stand for the flip-flop outputs of the synthesised logic; the kit's inverters after
 * them give the real edges. The receiver threshold follows the supply.
-.model logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
+* One threshold and no band: a sample inside the band reads as unknown, and 0 to X to 1 is two
+* rising edges to the logic, which sent two quanta on one clock edge.
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=300p t_fall=300p
 
 * WIRE LOADS
