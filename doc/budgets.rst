@@ -42,14 +42,15 @@ benches hold it high for 6 us and low for 2 us and read ``out`` at tick 27.5.
 Power at typical
 ----------------
 
-``power`` bench, typ, one slot with three quanta: 1.142 mW against 1.2 mW. The follower runs at
+``power`` bench, typ, one slot with three quanta: 1.182 mW against 1.2 mW (run A of the README). The follower runs at
 15 uA rather than the plan's 30 uA, which its 80 pF output capacitor allows, because the residual
 has settled at ``s`` long before tick 26.
 
 Noise at slow_hot
 -----------------
 
-``noise`` bench, slow_hot, an estimate from ``.noise`` in the integrating state:
+``noise`` bench, slow_hot, run A of the README, an estimate from ``.noise`` in the integrating
+state:
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +61,10 @@ Noise at slow_hot
    * - front end from ``.noise`` with CDS and RC (M1, fold sink, preamplifier bias and
        regulation, detector resistance, pump, bias)
      - 451
-     - 473
+     - 472
    * - kT/C of both samples
      - 134
-     - 136
+     - 135
    * - leakage, 100 pA over 4 us
      - 50
      - 50
@@ -72,12 +73,12 @@ Noise at slow_hot
      - 357
    * - bypass noise left on the plate at the first sample
      - not in the plan
-     - 172
+     - 178
    * - total
      - 482
      - 634
 
-The front end alone is near the limit. Within it the estimate gives M1 306 e, the fold sink 269 e
+The front end alone is near the limit. Within it the estimate gives M1 305 e, the fold sink 269 e
 and the preamplifier's regulation amplifier about 170 e, and the bulk-resistance noise of the
 kit's wide multi-finger devices is a large share of both M1 and the sink. The follower's term is
 flicker and bias noise that no CDS removes. The sampler RC measures 333 ns at slow_hot, against
@@ -89,6 +90,8 @@ quieter regulation of the fold node.
 Full-scale timing
 -----------------
 
-``full_scale`` bench, typ: code 7 at both injection phases, settled to 1 % of 0.44 pC in 1.80 and
-1.94 us against 2.0 us, and against the design target of 1.8 us. The first quantum leaves late,
-because ``pre`` rises only as fast as the 40 uA output branch can drive the sampler's resistor.
+``full_scale`` bench, run A of the README, every corner: code 7 at both injection phases, settled
+to 1 % of 0.44 pC in 1.80 us (tick 7) and 1.94 us (tick 7 plus 60 ns) against 2.0 us, and against
+the design target of 1.8 us. The last excursion is the bypass tick after pumping ends, so the
+figure follows the clock rather than the corner. Upward drive of ``pre`` into the sampler is the
+40 uA output branch, which keeps the first quantum late.

@@ -27,7 +27,39 @@ the trim search are Tcl in `tcl/`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are on the schematic (no block is drawn yet), from one whole sign-off run of
+commit b56fe42 with `make test` on 2026-12-20 (run A). The noise figure is an estimate from
+`.noise`, as ngspice has no periodic noise analysis. Rows marked open stand in
+`signoff/pending` with their reason.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| function_typ, function (wrong codes) | 0 | 0 | every corner | met |
+| residual_typ, residual (fC) | 35 | 4.95 | slow_cold | met |
+| full_scale_code | 7 | 7 | every corner, both phases | met |
+| full_scale_settle (us) | 2.0 | 1.94 | tick 7 plus 60 ns | met |
+| linearity (% of 0.44 pC) | 1.0 (stretch 0.5) | 0.37 | slow_cold | met, stretch met |
+| enc (e rms, estimate) | 500 (stretch 350) | 634 | slow_hot | open |
+| quanta (%) | 1.0 | 0.167 | slow_cold, 10 samples a corner | met on the schematic |
+| trim (fC) | 12 | 3.75 | slow_cold and slow_hot, 16 samples each | met |
+| trim_range (position, 3 sigma) | 0 to 1 | 0.43 to 0.82 (mean - 3 sigma to mean + 3 sigma) | slow_cold, 16 samples | met |
+| trim_step (fC) | 20 | 12.23 | slow_hot | met |
+| power (mW) | 1.2 | 1.182 | typ | met |
+| stability (deg) | 45 | 73.5 | slow_hot | met |
+| model, logic, logic_reset, flow_* | | | | not built, open |
+
+The project's own rows for the design review:
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| full_scale_target (us) | 1.8 | 1.94 | every corner | open |
+| headroom (mV) | 30 | -33.4 | slow_hot | open |
+| open_loop_gain (dB) | 67 | 82.6 | slow_hot | met |
+| preset_offset (mV) | +-15 | 5.0 | fast_cold | met |
+| preset_leak (fC) | +-2 | 39.2 | slow_cold | open |
+| overrange_empty_code, overrange_empty (fC), overrange_after (fC) | 0, 5, 35 | 0, 0.05, 1.76 | slow_cold and fast_cold | met |
+| out_low, out_high (V) | 0.35, 0.85 | 0.370, 0.594 | fast_cold, slow_cold | met |
+
 
 ## Use
 
@@ -40,6 +72,10 @@ make test        # the Tcl tests, then signoff run on every configuration, as CI
 ```
 
 `make bench BENCH=noise CORNER=slow_hot` runs one bench at one corner while designing.
+
+`make test` took 52 minutes on 8 cores in run A, above the aim of 30 minutes. The trim search of
+32 samples is about three quarters of its 390 CPU minutes. `scripts/bench_times.py` prints the
+time of every bench at the end of the run.
 
 ## Tools
 
