@@ -81,7 +81,8 @@ state:
 The front end alone is near the limit. Within it the estimate gives M1 305 e, the fold sink 269 e
 and the preamplifier's regulation amplifier about 170 e, and the bulk-resistance noise of the
 kit's wide multi-finger devices is a large share of both M1 and the sink. The follower's term is
-flicker and bias noise that no CDS removes. The sampler RC measures 333 ns at slow_hot, against
+flicker and bias noise that no CDS removes. It is integrated from 1 kHz up, which assumes that
+dark frames renew the pedestal at least every millisecond. The sampler RC measures 333 ns at slow_hot, against
 the plan's 275 ns, because the track switch and the follower's gate add to it. The noise row
 stays open. The levers, in order of cost, are a quieter bias for the follower (a long-time-constant
 filter on its gate), a larger follower input device, more ticks of clamp after bypass, and a

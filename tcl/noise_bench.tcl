@@ -13,7 +13,7 @@ namespace eval ::ludex::noise_bench {
     variable bias_m1 850e-6
     variable vbase 0.30
     variable f_stop 100e6
-    variable f_readout 1e3      ;# lowest frequency the single ADC sample sees, see the datasheet
+    variable f_readout 1e3      ;# dark frames renew the pedestal at least every millisecond
 }
 
 # DECKS
