@@ -35,8 +35,8 @@ samples. Almost all of the time is spent evaluating the PSP models, so the count
 sets it. The logic's drivers and receivers became the kit's inverters in place of buffers, with
 the polarity restored in the bridges, and the pump's break-before-make driver went from 20 to 10
 transistors. The lighter driver relies on the order in which its level shifter moves (the side
-pulled down moves first) rather than on an interlock. The quanta bench showed no loss: the charge
-drawn from vph per edge fell from 518 to 491 fC, so the old driver's crowbar was larger.
+pulled down moves first) rather than on an interlock. The quanta bench at typ, nominal sample, showed
+no loss: the charge drawn from vph per edge fell from 518 to 491 fC, so the old driver's crowbar was larger.
 
 The co-simulated logic cannot be restarted inside one ngspice session, so each trim trial is an
 ngspice run of its own. The cost is the parse time of about 1.5 s a trial.
@@ -62,8 +62,9 @@ trim trials were first cut to read the code at tick 10.5 and then saw no firing 
 after the last edge that may send a first quantum. The same limit
 sets the full-scale settling (1.8 to 1.9 us at typical, against the design target of 1.8 us) and
 the 0.2 pC preset case of the review, where the bypass tick cannot charge the plate in time
-(11 fC moved against 2 fC). Parking the plate at vdd, so that the bypass tick only sinks current,
-was tried and made it worse (126 mV off vbase at tick 2, 15 fC moved), because ``pre`` is then
+(11 fC moved against 2 fC in the preset bench at typ, and up to 39 fC over corners in run A of
+the README). Parking the plate at vdd, so that the bypass tick only sinks current,
+was tried and made it worse in the preset bench at typ (126 mV off vbase at tick 2, 15 fC moved), because ``pre`` is then
 thrown to the top rail and recovers slowly, so the park level stays at vbase. The fix is more
 upward drive at ``pre`` (a larger output branch, or a class AB output), paid for in the power
 budget.
@@ -84,7 +85,7 @@ The plan's swing budget takes 4 Ut for a cascode in weak inversion. The kit's ow
 voltage for these devices at slow_hot is 0.125 to 0.135 V, so a stack of four devices with
 0.55 V of swing and 30 mV of margin each needs about 1.17 V, more than 1.08 V. The shortfall
 was put at the top of the swing, where no gain is required: ``preamp_op`` gives -33 mV at
-slow_hot and -4 mV at slow_cold, on the PMOS cascode at ``pre`` = vbase + 0.55 V, with at least
+slow_hot and -4 mV at slow_cold in run A of the README, on the PMOS cascode at ``pre`` = vbase + 0.55 V, with at least
 79.6 dB of gain from vbase to vbase + 0.44 V at every corner. The headroom row stays open.
 
 Kickback of the sampler after saturation

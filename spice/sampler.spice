@@ -3,9 +3,9 @@
 
 * CONTROL COMPLEMENTS
 XMtn  track_b track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; minimum inverter, drives one TG
-XMtp  track_b track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMtp  track_b track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; twice the NMOS for a balanced edge
 XMbn  bypass_b bypass vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; twice the TG gate of track
-XMbp  bypass_b bypass vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMbp  bypass_b bypass vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; twice the NMOS for a balanced edge
 
 * RC FILTER
 XR1   pre r vss rppd w=2u l=96.5u                               ; 12.5 kOhm, 250 ns with Cc and Cg in series
@@ -14,7 +14,7 @@ XMyp  pre bypass_b r vdd sg13_lv_pmos w=20u l=0.13u ng=4        ; carries the to
 
 * TRACK AND PARK
 XMkn  r track plate vss sg13_lv_nmos w=2u l=0.13u ng=1          ; small next to R, little injection
-XMkp  r track_b plate vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMkp  r track_b plate vdd sg13_lv_pmos w=4u l=0.13u ng=1         ; carries the top of the pre range
 XMpk  plate park vbase vss sg13_lv_nmos w=2u l=0.13u ng=1       ; plate near vbase, NMOS alone is enough
 
 * DIVIDER AND CLAMP
