@@ -1,0 +1,79 @@
+// Slots of the Ludex channel model under the sequencer, with the channel benches' timing.
+
+`timescale 1ns / 1ps
+
+module ludex_run;
+
+  localparam real PERIOD_NS     = 200.0;
+  localparam real SLOT_NS       = 8000.0;
+  localparam real SLOT_HIGH_NS  = 6000.0;
+  localparam real FIRST_SLOT_NS = 2050.0;
+  localparam real INJECT_NS     = 1950.0;  // tick 9 after the slot rises
+  localparam real READ_NS       = 5950.0;  // one tick after the second sample
+  localparam real AVERAGE_NS    = 100.0;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       slot = 1'b0;
+  logic [2:0] trim = 3'd4;
+  logic       reset, park, track, bypass, clamp, comp, ovf;
+  logic [6:0] pump;
+  logic [2:0] code;
+  real        pre, plate, s, out;
+
+  sequencer u_sequencer (
+    .clk, .rst_n, .slot, .comp, .reset, .park, .track, .bypass, .clamp, .pump, .code, .ovf
+  );
+
+  ludex_channel u_channel (
+    .reset, .park, .track, .bypass, .clamp, .pump, .trim, .comp, .pre, .plate, .s, .out
+  );
+
+`ifdef LUDEX_PARAMS
+  `include `LUDEX_PARAMS
+`endif
+
+  always #(PERIOD_NS / 2.0) clk = !clk;
+
+  // Each line of the charge file is one slot: charge in pC and its delay after tick 9 in ns.
+  initial begin : slots
+    string path;
+    int    file;
+    int    count;
+    int    index;
+    real   charge;
+    real   delay;
+    real   sum;
+    real   start;
+
+    if (!$value$plusargs("charges=%s", path)) $fatal(1, "no +charges=FILE");
+    if ($value$plusargs("trim=%d", index)) trim = index[2:0];
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+
+    #151 rst_n = 1'b1;
+    index = 0;
+    while ($fscanf(file, "%f %f\n", charge, delay) == 2) begin
+      start = FIRST_SLOT_NS + SLOT_NS * index;
+      #(start - $realtime) slot = 1'b1;
+      fork
+        #(SLOT_HIGH_NS) slot = 1'b0;
+      join_none
+      #(INJECT_NS + delay) u_channel.inject(charge);
+      #(READ_NS - AVERAGE_NS - INJECT_NS - delay);
+
+      sum = 0.0;
+      count = 0;
+      repeat (40) begin
+        #5 sum = sum + out;
+        count++;
+      end
+      $display("slot %0d charge %.6f code %0d ovf %0d out %.7f", index, charge, code, ovf,
+               sum / count);
+      index++;
+    end
+    $fclose(file);
+    $finish;
+  end
+
+endmodule
