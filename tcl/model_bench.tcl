@@ -1,0 +1,519 @@
+# Parameters of the channel model from block simulations at one corner, then the model against
+# the transistor channel on the same charges, and the model's own steps at the range edges.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl spice.tcl]
+
+namespace eval ::ludex::model_bench {
+    variable quantum_nominal 0.4375
+    variable gain_charge 0.42               ;# pC, near the top of the first range
+    variable channel_charges {0 0.35 1.60 3.30}
+    variable board_vbase 0.30
+    variable board_leakage_pa 100.0
+    variable input_capacitance_pf 22.0      ;# detector 15, M1 3.5, pump 1.5, Cf 1, Cinj 0.5, wiring
+    variable tick 200e-9
+}
+
+proc ::ludex::model_bench::head {title} {
+    global env
+    return [join [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \n]
+}
+
+proc ::ludex::model_bench::simulate {name text names} {
+    global env
+    set output [::ludex::spice::run $env(SIGNOFF_DIR) $name $text]
+    return [::ludex::spice::results $output $names]
+}
+
+# QUANTA
+# Each quantum into a held node, integrated by the simulator on 1 pF so that v(charge) reads pC.
+proc ::ludex::model_bench::quanta {} {
+    set text "[head {model: quanta}]
+xcore in pre vthr trim0 trim1 trim2 comp p0 p1 p2 p3 p4 p5 p6 vph vpl bn vdd 0 core
+ccomp comp 0 10f
+vhold hold 0 0.55
+vsense in hold 0
+fcharge 0 charge vsense 1
+ccharge charge 0 1p
+rcharge charge 0 1e12
+vdd vdd 0 {vdd}
+vph_source vph_board 0 2.0
+rph vph_board vph 100
+cph vph 0 100n
+vpl_source vpl_board 0 0
+rpl vpl_board vpl 100
+cpl vpl 0 100n
+vthr vthr 0 0.79
+vpre pre 0 0.30
+ibn vdd bn 5u
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 {vdd}
+"
+    for {set k 0} {$k < 7} {incr k} {
+        set rise [expr {100e-9 + $k * 200e-9}]
+        append text "vp$k p${k}_source 0 pulse(0 {vdd} $rise 1n 1n 2u 10u)\nrp$k p${k}_source p$k 100\n"
+    }
+    append text ".options method=trap reltol=1e-4\n.control\nsave v(charge)\ntran 1n 1500n\n"
+    set names {}
+    for {set k 0} {$k < 7} {incr k} {
+        set before [expr {80e-9 + $k * 200e-9}]
+        set after [expr {280e-9 + $k * 200e-9}]
+        append text "meas tran a$k find v(charge) at=$before\nmeas tran b$k find v(charge) at=$after\n"
+        append text "let q = b$k - a$k\necho \"result q$k \$&q\"\n"
+        lappend names q$k
+    }
+    append text ".endc\n.end\n"
+    set results [simulate quanta $text $names]
+    set values {}
+    foreach name $names {
+        lappend values [dict get $results $name]
+    }
+    return $values
+}
+
+# DISCRIMINATOR
+# The core with in held and pre driven: a step from the baseline to top at 100 ns, or a DC sweep.
+proc ::ludex::model_bench::discriminator_deck {title top control} {
+    return "[head "model: $title"]
+.param trim_code0=0 trim_code1=0 trim_code2=1
+xcore in pre vthr trim0 trim1 trim2 comp p0 p0 p0 p0 p0 p0 p0 vph vpl bn vdd 0 core
+ccomp comp 0 10f
+vhold in 0 0.55
+vdd vdd 0 {vdd}
+vph vph 0 2.0
+vpl vpl 0 0
+vp0 p0 0 0
+vthr vthr 0 0.79
+ibn vdd bn 5u
+vtrim0 trim0 0 {trim_code0*vdd}
+vtrim1 trim1 0 {trim_code1*vdd}
+vtrim2 trim2 0 {trim_code2*vdd}
+vpre pre 0 pulse(0.30 $top 100n 20n 20n 1u 2u)
+.control
+$control
+.endc
+.end
+"
+}
+
+# The threshold on pre at each trim code comes from a rising DC sweep, so that any hysteresis
+# is taken on the side that fires. The delay is for a crossing as fast as a charge arrives.
+proc ::ludex::model_bench::discriminator {} {
+    global env
+    set half [expr {0.5 * $env(SIGNOFF_VDD)}]
+    set names {}
+    set control "let code = 0\nwhile code lt 8\n"
+    append control "  let bit0 = code % 2\n  let bit1 = floor(code / 2) % 2\n  let bit2 = floor(code / 4)\n"
+    append control "  alterparam trim_code0 = \$&bit0\n  alterparam trim_code1 = \$&bit1\n"
+    append control "  alterparam trim_code2 = \$&bit2\n  reset\n  dc vpre 0.6 1.0 0.25m\n  unlet vth\n"
+    append control "  meas dc vth when v(comp)=$half rise=1\n  echo \"result vth\$&code \$&vth\"\n"
+    append control "  let code = code + 1\nend"
+    for {set k 0} {$k < 8} {incr k} {
+        lappend names vth$k
+    }
+    set results [simulate discriminator [discriminator_deck {discriminator} 0.9 $control] $names]
+
+    set threshold [dict get $results vth4]
+    set control "tran 0.2n 400n\nmeas tran tpre when v(pre)=$threshold rise=1\n"
+    append control "meas tran tcomp when v(comp)=$half rise=1\nlet delay = tcomp - tpre\n"
+    append control "echo \"result delay \$&delay\""
+    set deck [discriminator_deck {discriminator delay} [expr {$threshold + 0.1}] $control]
+    dict set results delay [dict get [simulate discriminator_delay $deck {delay}] delay]
+    return $results
+}
+
+# FRONT END
+# The whole analog channel with its switches driven from the bench, as in a slot: preset off
+# at 1 us, track at 1.2 us, clamp off at 2.2 us. A small charge gives the gain and the
+# settling, a large one the rising slew and the top of pre, and two quanta the falling slew.
+proc ::ludex::model_bench::front_end {} {
+    set text "[head {model: front end}]
+.include [file join $::root spice channel.spice]
+.include [file join $::root benches board.spice]
+.param trim_code0=0 trim_code1=0 trim_code2=1
+xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
++ reset park track bypass clamp pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
+Vreset_src reset_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Rreset reset_drive reset 200
+Vpark_src park_drive 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
+Rpark park_drive park 200
+Vtrack_src track_drive 0 pwl(0 0 1.2u 0 1.201u {vdd})
+Rtrack track_drive track 200
+Vclamp_src clamp_drive 0 pwl(0 {vdd} 2.2u {vdd} 2.201u 0)
+Rclamp clamp_drive clamp 200
+Rbypass bypass 0 200
+Vpump0_src pump0_drive 0 pwl(0 0 8u 0 8.001u {vdd})
+Rpump0 pump0_drive pump0 200
+Vpump1_src pump1_drive 0 pwl(0 0 9u 0 9.001u {vdd})
+Rpump1 pump1_drive pump1 200
+Rpump2 pump2 0 200
+Rpump3 pump3 0 200
+Rpump4 pump4 0 200
+Rpump5 pump5 0 200
+Rpump6 pump6 0 200
+Vcal_src cal_board 0 0
+Rcal cal_board cal 50
+Ccomp comp 0 5f
+.param tq=15n
+Iq1 det 0 pulse(0 {0.2p/tq} 3u 5n 5n 10n 1)
+Iq2 det 0 pulse(0 {1.0p/tq} 5u 5n 5n 10n 1)
+.options reltol=1e-4
+.control
+save v(pre) v(in)
+tran 2n 10u
+meas tran pre0 avg v(pre) from=2.8u to=2.98u
+meas tran in0 avg v(in) from=2.8u to=2.98u
+meas tran pre1 avg v(pre) from=4.6u to=4.98u
+meas tran in1 avg v(in) from=4.6u to=4.98u
+let half = pre0 + 0.632 * (pre1 - pre0)
+meas tran t63 when v(pre)=\$&half rise=1 from=3u
+let tau = t63 - 3.010u
+let dpre = deriv(v(pre))
+meas tran slew_up max dpre from=5u to=5.5u
+meas tran pre_high avg v(pre) from=7.5u to=7.98u
+meas tran slew_down min dpre from=9u to=9.5u
+meas tran pre_end avg v(pre) from=9.8u to=10u
+echo \"result pre0 \$&pre0\"
+echo \"result in0 \$&in0\"
+echo \"result pre1 \$&pre1\"
+echo \"result in1 \$&in1\"
+echo \"result tau \$&tau\"
+echo \"result slew_up \$&slew_up\"
+echo \"result slew_down \$&slew_down\"
+echo \"result pre_high \$&pre_high\"
+echo \"result pre_end \$&pre_end\"
+.endc
+.end
+"
+    return [simulate front_end $text {pre0 in0 pre1 in1 tau slew_up slew_down pre_high pre_end}]
+}
+
+# SAMPLER
+# Driven from an ideal pre through the bench source, with the follower as its load. A step
+# while bypass is on gives the bypass time, one after the clamp opens the divider and the RC.
+proc ::ludex::model_bench::sampler {} {
+    set text "[head {model: sampler}]
+xbias ibias bn_pre bp_pre bn_disc bp_fol vdd 0 bias
+xsampler pre s vbase track park bypass clamp vdd 0 sampler
+xfollower s out bp_fol vdd 0 follower
+Ibias_sink ibias 0 10u
+Cadc out 0 10p
+vdd vdd 0 {vdd}
+vbase vbase 0 0.30
+Vpre_src pre_drive 0 pwl(0 0.31 1.5u 0.31 1.501u 0.41 3u 0.41 3.001u 0.61)
+Rpre pre_drive pre 50
+Vpark_src park_drive 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
+Rpark park_drive park 200
+Vtrack_src track_drive 0 pwl(0 0 1.2u 0 1.201u {vdd} 6u {vdd} 6.001u 0)
+Rtrack track_drive track 200
+Vbypass_src bypass_drive 0 pwl(0 0 1.2u 0 1.201u {vdd} 1.8u {vdd} 1.801u 0)
+Rbypass bypass_drive bypass 200
+Vclamp_src clamp_drive 0 pwl(0 {vdd} 2.2u {vdd} 2.201u 0)
+Rclamp clamp_drive clamp 200
+.options reltol=1e-4
+.control
+save v(s) v(xsampler.plate)
+tran 1n 7u
+meas tran plate0 avg v(xsampler.plate) from=1.4u to=1.49u
+meas tran plate1 avg v(xsampler.plate) from=1.7u to=1.79u
+let mark = plate0 + 0.632 * (plate1 - plate0)
+meas tran t63b when v(xsampler.plate)=\$&mark rise=1 from=1.5u
+let tau_bypass = t63b - 1.5005u
+meas tran s0 avg v(s) from=2.6u to=2.98u
+meas tran s1 avg v(s) from=5.6u to=5.98u
+let mark = s0 + 0.632 * (s1 - s0)
+meas tran t63 when v(s)=\$&mark rise=1 from=3u
+let tau_rc = t63 - 3.0005u
+meas tran s_hold avg v(s) from=6.5u to=7u
+echo \"result tau_bypass \$&tau_bypass\"
+echo \"result s0 \$&s0\"
+echo \"result s1 \$&s1\"
+echo \"result tau_rc \$&tau_rc\"
+echo \"result s_hold \$&s_hold\"
+.endc
+.end
+"
+    return [simulate sampler $text {tau_bypass s0 s1 tau_rc s_hold}]
+}
+
+# FOLLOWER
+# Transfer at three points of the range of s, then a small step for the time constant and a
+# large one for the rising slew into the output capacitor and the ADC.
+proc ::ludex::model_bench::follower {} {
+    set text "[head {model: follower}]
+xbias ibias bn_pre bp_pre bn_disc bp_fol vdd 0 bias
+xfollower s out bp_fol vdd 0 follower
+Ibias_sink ibias 0 10u
+Cadc out 0 10p
+vdd vdd 0 {vdd}
+Vs_src s_drive 0 dc 0 pwl(0 0 1u 0 1.001u 0.02 5u 0.02 5.001u 0.3)
+Rs s_drive s 50
+.control
+save v(out)
+dc Vs_src 0 0.35 0.05
+meas dc out_a find v(out) at=0
+meas dc out_b find v(out) at=0.15
+meas dc out_c find v(out) at=0.3
+echo \"result out_a \$&out_a\"
+echo \"result out_b \$&out_b\"
+echo \"result out_c \$&out_c\"
+tran 2n 10u
+meas tran o0 avg v(out) from=0.8u to=0.99u
+meas tran o1 avg v(out) from=4.6u to=4.99u
+let mark = o0 + 0.632 * (o1 - o0)
+meas tran t63 when v(out)=\$&mark rise=1 from=1u
+let tau = t63 - 1.0005u
+let dout = deriv(v(out))
+meas tran slew max dout from=5u to=6u
+echo \"result tau \$&tau\"
+echo \"result slew \$&slew\"
+.endc
+.end
+"
+    return [simulate follower $text {out_a out_b out_c tau slew}]
+}
+
+# PARAMETERS
+proc ::ludex::model_bench::parameters {} {
+    variable input_capacitance_pf
+    variable board_vbase
+    variable board_leakage_pa
+
+    set quanta [quanta]
+    set disc [discriminator]
+    set front [front_end]
+    set samp [sampler]
+    set fol [follower]
+
+    # integrator: 0.2 pC moves pre by G, and in by -G / A0
+    set dpre [expr {[dict get $front pre1] - [dict get $front pre0]}]
+    set din [expr {[dict get $front in1] - [dict get $front in0]}]
+    if {$dpre <= 0 || $din >= 0} {
+        error "front end: 0.2 pC moved pre by $dpre V and in by $din V"
+    }
+    set a0 [expr {-$dpre / $din}]
+    set gain [expr {$dpre / 0.2}]
+    set cf [expr {(1.0 / $gain - $input_capacitance_pf / $a0) / (1.0 + 1.0 / $a0)}]
+
+    set ds [expr {[dict get $samp s1] - [dict get $samp s0]}]
+    set divider [expr {$ds / 0.2}]
+
+    # out = OUT0 + OUT_GAIN s + OUT_CURVE s^2 through s = 0, 0.15 and 0.30 V
+    set a [dict get $fol out_a]
+    set b [dict get $fol out_b]
+    set c [dict get $fol out_c]
+    set curve [expr {($c - 2.0 * $b + $a) / (2.0 * 0.15 * 0.15)}]
+    set slope [expr {($b - $a) / 0.15 - $curve * 0.15}]
+
+    set p [dict create]
+    dict set p CF_PF $cf
+    dict set p CIN_PF $input_capacitance_pf
+    dict set p A0 $a0
+    dict set p TAU_PRE_NS [expr {[dict get $front tau] * 1e9}]
+    dict set p SLEW_UP_V_US [expr {[dict get $front slew_up] * 1e-6}]
+    dict set p SLEW_DOWN_V_US [expr {-[dict get $front slew_down] * 1e-6}]
+    dict set p PRE_LOW_V 0.0
+    dict set p PRE_HIGH_V [dict get $front pre_high]
+    dict set p VBASE_V [dict get $front pre0]
+    dict set p VREF_V $board_vbase
+    dict set p LEAK_PA $board_leakage_pa
+    foreach q $quanta k {0 1 2 3 4 5 6} {
+        dict set p Q${k}_PC $q
+    }
+    for {set k 0} {$k < 8} {incr k} {
+        dict set p VTH${k}_V [dict get $disc vth$k]
+    }
+    dict set p DISC_DELAY_NS [expr {[dict get $disc delay] * 1e9}]
+    dict set p TAU_RC_NS [expr {[dict get $samp tau_rc] * 1e9}]
+    dict set p TAU_BYPASS_NS [expr {[dict get $samp tau_bypass] * 1e9}]
+    dict set p DIVIDER $divider
+    dict set p S_PEDESTAL_V [dict get $samp s0]
+    dict set p OUT0_V $a
+    dict set p OUT_GAIN $slope
+    dict set p OUT_CURVE $curve
+    dict set p TAU_OUT_NS [expr {[dict get $fol tau] * 1e9}]
+    dict set p SLEW_OUT_V_US [expr {[dict get $fol slew] * 1e-6}]
+
+    dict for {name value} $p {
+        if {![::ludex::spice::is_number $value] || ($value <= 0 && $name ni {PRE_LOW_V S_PEDESTAL_V OUT_CURVE})} {
+            error "model parameter $name = $value"
+        }
+    }
+    return $p
+}
+
+proc ::ludex::model_bench::write_parameters {path parameters} {
+    global env
+    set handle [open $path w]
+    puts $handle "// Channel model parameters at $env(SIGNOFF_CORNER), written by tcl/model_bench.tcl."
+    dict for {name value} $parameters {
+        puts $handle [format "defparam u_channel.%s = %.9g;" $name $value]
+    }
+    close $handle
+}
+
+# MODEL RUNS
+# One Icarus run of the slot driver over a list of charges (pC). Returns code and out per slot.
+proc ::ludex::model_bench::model_slots {name charges} {
+    global env root
+    set dir $env(SIGNOFF_DIR)
+    set handle [open [file join $dir $name.txt] w]
+    foreach charge $charges {
+        puts $handle "$charge 0"
+    }
+    close $handle
+    set binary [file join $dir ludex_run.vvp]
+    if {![file exists $binary]} {
+        exec iverilog -g2012 -Wall -DLUDEX_PARAMS=\"[file join $dir params.svh]\" -o $binary \
+            -s ludex_run [file join $root model ludex_run.sv] \
+            [file join $root model ludex_channel.sv] [file join $root rtl sequencer.sv] \
+            >& [file join $dir iverilog.log]
+    }
+    set output [exec vvp -n $binary +charges=[file join $dir $name.txt] 2>@1]
+    set slots {}
+    foreach line [split $output \n] {
+        if {[regexp {^slot (\d+) charge (\S+) code (\d+) ovf (\d+) out (\S+)$} $line -> index charge code ovf out]} {
+            lappend slots [list $charge $code $out]
+        }
+    }
+    if {[llength $slots] != [llength $charges]} {
+        error "model run $name gave [llength $slots] slots of [llength $charges]"
+    }
+    return $slots
+}
+
+# TRANSISTORS
+# The channel on the same charges, slots as in the function bench.
+proc ::ludex::model_bench::channel_slots {charges} {
+    global env root
+    set count [llength $charges]
+    set stop [expr {8.1e-6 + 8e-6 * ($count - 1)}]
+    set text "[::ludex::spice::channel_head $root {model: channel}]
+.param trim_code0=0 trim_code1=0 trim_code2=1
+Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
+Rrst rst_board rst_n 50
+Vslot_src slot_board 0 pulse(0 {vdd} 2.05u 1n 1n 6u 8u)
+Rslot slot_board slot 50
+Vcal_src cal_board 0 0
+Rcal cal_board cal 50
+.param tq=15n
+"
+    set index 0
+    foreach charge $charges {
+        if {$charge > 0} {
+            set at [expr {4.0e-6 + 8e-6 * $index}]
+            append text "Iq$index det 0 pulse(0 {${charge}p/tq} $at 5n 5n 10n 1)\n"
+        }
+        incr index
+    }
+    append text ".options reltol=1e-4\n.control\nsave v(out) v(code0) v(code1) v(code2)\ntran 20n $stop\n"
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {
+        set read [expr {8.0e-6 + 8e-6 * $k}]
+        set from [expr {$read - 0.1e-6}]
+        set to [expr {$read + 0.1e-6}]
+        append text "meas tran out$k avg v(out) from=$from to=$to\n"
+        append text "meas tran c0_$k find v(code0) at=$read\nmeas tran c1_$k find v(code1) at=$read\n"
+        append text "meas tran c2_$k find v(code2) at=$read\n"
+        append text "let code$k = (c0_$k gt 0.5) + 2 * (c1_$k gt 0.5) + 4 * (c2_$k gt 0.5)\n"
+        append text "echo \"result out$k \$&out$k\"\necho \"result code$k \$&code$k\"\n"
+        lappend names out$k code$k
+    }
+    append text ".endc\n.end\n"
+    set results [simulate channel $text $names]
+    set slots {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend slots [list [lindex $charges $k] [expr {int([dict get $results code$k])}] \
+            [dict get $results out$k]]
+    }
+    return $slots
+}
+
+# FIGURES
+# Charge read back from a slot: code times the mean quantum plus the residual, scaled by the
+# model's own gain between the dark slot and the gain slot.
+proc ::ludex::model_bench::read_back {slot dark gain mean} {
+    lassign $slot charge code out
+    return [expr {$code * $mean + ($out - $dark) / $gain}]
+}
+
+proc ::ludex::model_bench::run {} {
+    global env
+    variable gain_charge
+    variable channel_charges
+
+    set parameters [parameters]
+    write_parameters [file join $env(SIGNOFF_DIR) params.svh] $parameters
+    dict for {name value} $parameters {
+        puts stderr [format "parameter %-15s %.6g" $name $value]
+    }
+    set quanta {}
+    for {set k 0} {$k < 7} {incr k} {
+        lappend quanta [dict get $parameters Q${k}_PC]
+    }
+    set mean [expr {([join $quanta +]) / 7.0}]
+
+    # model gain from its own dark and first-range slots
+    set reference [model_slots reference [list 0 $gain_charge]]
+    set dark [lindex $reference 0 2]
+    set gain [expr {([lindex $reference 1 2] - $dark) / $gain_charge}]
+
+    # agreement on the transistors' charges, each side against its own dark slot
+    set model [model_slots agreement $channel_charges]
+    set channel [channel_slots $channel_charges]
+    set model_dark [lindex $model 0 2]
+    set channel_dark [lindex $channel 0 2]
+    set error 0.0
+    foreach m $model t $channel {
+        set difference [expr {[read_back $m $model_dark $gain $mean] - [read_back $t $channel_dark $gain $mean]}]
+        puts stderr [format "charge %.4f pC: model code %d out %.5f V, transistors code %d out %.5f V, %+.2f fC" \
+            [lindex $m 0] [lindex $m 1] [lindex $m 2] [lindex $t 1] [lindex $t 2] [expr {$difference * 1e3}]]
+        set error [expr {max($error, abs($difference) / $mean * 100.0)}]
+    }
+
+    # range edges: a coarse sweep finds them, a fine one measures the step in the read-back
+    set coarse {}
+    for {set k 0} {$k <= 165} {incr k} {
+        lappend coarse [format %.4f [expr {0.30 + 0.02 * $k}]]
+    }
+    set sweep [model_slots coarse [concat 0 $coarse]]
+    set fine {}
+    set edges 0
+    for {set k 2} {$k < [llength $sweep]} {incr k} {
+        if {[lindex $sweep $k 1] != [lindex $sweep [expr {$k - 1}] 1]} {
+            incr edges
+            set low [lindex $sweep [expr {$k - 1}] 0]
+            for {set j -2} {$j <= 22} {incr j} {
+                lappend fine [format %.4f [expr {$low + 0.001 * $j}]]
+            }
+        }
+    }
+    if {$edges != 7} {
+        error "model sweep from 0.30 to 3.60 pC crossed $edges range edges, not 7"
+    }
+    set sweep [model_slots fine [concat 0 $fine]]
+    set fine_dark [lindex $sweep 0 2]
+    set step_largest 0.0
+    set previous {}
+    foreach slot [lrange $sweep 1 end] {
+        set error_now [expr {[read_back $slot $fine_dark $gain $mean] - [lindex $slot 0]}]
+        if {$previous ne "" && [lindex $slot 1] == [lindex $previous 0] + 1} {
+            set step [expr {abs($error_now - [lindex $previous 1]) * 1e3}]
+            puts stderr [format "range edge %d near %.3f pC: step %.2f fC" \
+                [lindex $slot 1] [lindex $slot 0] $step]
+            set step_largest [expr {max($step_largest, $step)}]
+        }
+        set previous [list [lindex $slot 1] $error_now]
+    }
+
+    puts "quantum_mean_fc = [expr {$mean * 1e3}]"
+    puts "gain_v_per_pc = $gain"
+    puts "error_pct = $error"
+    puts "edge_step_fc = $step_largest"
+}
+
+if {[catch {::ludex::model_bench::run} message]} {
+    puts stderr "model bench: $message"
+    exit 1
+}
