@@ -10,7 +10,7 @@ GDS      := $(BUILD)/layout/core.gds
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup rtl layout layout-png function bench tcl-test signoff test clean
+.PHONY: all setup rtl layout layout-png flow function bench tcl-test signoff test clean
 
 all: rtl layout
 
@@ -37,6 +37,10 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png
+
+# DIGITAL FLOW
+flow: setup
+	bash flow/run.sh
 
 # BENCHES
 function: setup rtl

@@ -18,7 +18,7 @@ if ((${#apt_packages[@]})); then
 fi
 
 missing=0
-for tool in ngspice iverilog vvp tclsh python3 magic signoff; do
+for tool in ngspice iverilog vvp tclsh python3 magic signoff yosys openroad klayout; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not installed" >&2
         missing=1
@@ -31,6 +31,10 @@ if [ ! -f "$ivlng" ]; then
 fi
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2
+    missing=1
+fi
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/platforms/ihp-sg13g2/config.mk" ]; then
+    echo "setup: FLOW_HOME does not hold the OpenROAD flow for ihp-sg13g2" >&2
     missing=1
 fi
 exit $missing

@@ -53,7 +53,9 @@ has no periodic noise analysis. Rows marked open stand in `signoff/pending` with
 | trim_step (fC) | 20 | 12.5 | slow_hot | met |
 | power (mW) | 1.2 | 1.182 | typ | met |
 | stability (deg, smallest of four loops) | 45 | 54.0 | slow_hot | met |
-| model, logic, logic_reset, flow_* | | | | not built, open |
+| flow_setup, flow_hold (ns) | 0, 0 | 59.6, 0.144 | slow corner for setup, fast for hold, after extraction | met |
+| flow_route (router violations) | 0 | 0 | one run | met |
+| model, logic, logic_reset | | | | not built, open |
 
 The drawn core, run alone with `signoff run signoff/core.toml` on the same core sources, ends in
 SIGNOFF PASS: no DRC error, an LVS match, and `quanta` held on its extracted netlist at every
@@ -87,6 +89,8 @@ make test        # the Tcl tests, then signoff run on every configuration, as CI
 ```
 
 `make bench BENCH=noise CORNER=slow_hot` runs one bench at one corner while designing.
+`make flow` takes the sequencer through the OpenROAD flow into `build/flow` and prints its worst
+slacks over the slow and fast corners and the router's violations. It uses about 2 CPU minutes.
 
 The channel's sign-off took 201 CPU minutes in run B, of which the function bench is 59, the
 trim search 62 and linearity 33, and the planted trim fault about 8 more. The core adds about 9.
@@ -103,8 +107,9 @@ specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 failing item is on the list in `signoff/pending`, which CI prints. It also needs ngspice 45 with
 the Icarus co-simulation library (`ivlng`), Icarus Verilog, Magic for the layout (signoff runs
 KLayout, Magic and netgen for DRC, LVS and extraction), and Tcl 8.6 with tcltest, which
-`scripts/setup.sh` installs from Debian when missing. `make layout-png` redraws the picture of the
-core through the `klayout` module of `$PYTHON_EXE`.
+`scripts/setup.sh` installs from Debian when missing. The sequencer's flow is the machine's
+stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) with Yosys, OpenROAD and KLayout.
+`make layout-png` redraws the picture of the core through the `klayout` module of `$PYTHON_EXE`.
 
 ## Layout of the repository
 
@@ -113,6 +118,7 @@ core through the `klayout` module of `$PYTHON_EXE`.
 | `spice/` | one block per file, `core.spice` (pump and discriminator) and `channel.spice` |
 | `layout/` | the Magic script of the core and the script of its picture |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and run script |
 | `benches/` | ngspice decks and the board around the channel |
 | `tcl/` | noise integration, trim search, measurements and the command benches |
 | `tests/` | Tcl tests, `cases/` they read, `faults/` planted in copies |
