@@ -9,8 +9,11 @@ VVP      := $(BUILD)/rtl/sequencer.vvp
 GDS      := $(BUILD)/layout/core.gds
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+PARAMS   := model/params_typ.svh
+RECORDS  := doc/records
+PLOT_LIB := $(BUILD)/python
 
-.PHONY: all setup rtl layout layout-png flow function bench tcl-test signoff test clean
+.PHONY: all setup rtl layout layout-png flow transfer plots function bench tcl-test signoff test clean
 
 all: rtl layout
 
@@ -37,6 +40,17 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png
+
+# MODEL RECORDS
+# The transfer runs the model with the parameters of one model bench run, kept in PARAMS.
+transfer: setup
+	tclsh tcl/transfer.tcl $(PARAMS) $(RECORDS)/transfer.csv
+
+# PLOTS
+# matplotlib is not on the machine, so it is installed into the build folder for the script.
+plots: layout-png
+	@test -d $(PLOT_LIB)/matplotlib || $(PYTHON_EXE) -m pip install -q --target $(PLOT_LIB) matplotlib
+	PYTHONPATH=$(PLOT_LIB) $(PYTHON_EXE) scripts/plots.py $(RECORDS) doc
 
 # DIGITAL FLOW
 flow: setup

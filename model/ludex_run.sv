@@ -12,7 +12,7 @@ module ludex_run;
   localparam real READ_NS       = 5950.0;  // one tick after the second sample
   localparam real AVERAGE_NS    = 100.0;
 
-  logic       clk = 1'b0;
+  logic       clk = 1'b1;                // rises at 0 ns, as the benches' clock
   logic       rst_n = 1'b0;
   logic       slot = 1'b0;
   logic [2:0] trim = 3'd4;

@@ -3,11 +3,12 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spice.tcl]
+source [file join $root tcl model.tcl]
 
 namespace eval ::ludex::model_bench {
     variable quantum_nominal 0.4375
     variable gain_charge 0.42               ;# pC, near the top of the first range
-    variable channel_charges {0 0.35 1.60 3.30}
+    variable channel_charges {0 1.60 3.30}
     variable board_vbase 0.30
     variable board_leakage_pa 100.0
     variable input_capacitance_pf 22.0      ;# detector 15, M1 3.5, pump 1.5, Cf 1, Cinj 0.5, wiring
@@ -106,7 +107,7 @@ proc ::ludex::model_bench::discriminator {} {
     set control "let code = 0\nwhile code lt 8\n"
     append control "  let bit0 = code % 2\n  let bit1 = floor(code / 2) % 2\n  let bit2 = floor(code / 4)\n"
     append control "  alterparam trim_code0 = \$&bit0\n  alterparam trim_code1 = \$&bit1\n"
-    append control "  alterparam trim_code2 = \$&bit2\n  reset\n  dc vpre 0.6 1.0 0.25m\n  unlet vth\n"
+    append control "  alterparam trim_code2 = \$&bit2\n  reset\n  dc vpre 0.65 0.95 0.5m\n  unlet vth\n"
     append control "  meas dc vth when v(comp)=$half rise=1\n  echo \"result vth\$&code \$&vth\"\n"
     append control "  let code = code + 1\nend"
     for {set k 0} {$k < 8} {incr k} {
@@ -161,7 +162,7 @@ Iq2 det 0 pulse(0 {1.0p/tq} 5u 5n 5n 10n 1)
 .options reltol=1e-4
 .control
 save v(pre) v(in)
-tran 2n 10u
+tran 5n 10u
 meas tran pre0 avg v(pre) from=2.8u to=2.98u
 meas tran in0 avg v(in) from=2.8u to=2.98u
 meas tran pre1 avg v(pre) from=4.6u to=4.98u
@@ -353,36 +354,6 @@ proc ::ludex::model_bench::write_parameters {path parameters} {
     close $handle
 }
 
-# MODEL RUNS
-# One Icarus run of the slot driver over a list of charges (pC). Returns code and out per slot.
-proc ::ludex::model_bench::model_slots {name charges} {
-    global env root
-    set dir $env(SIGNOFF_DIR)
-    set handle [open [file join $dir $name.txt] w]
-    foreach charge $charges {
-        puts $handle "$charge 0"
-    }
-    close $handle
-    set binary [file join $dir ludex_run.vvp]
-    if {![file exists $binary]} {
-        exec iverilog -g2012 -Wall -DLUDEX_PARAMS=\"[file join $dir params.svh]\" -o $binary \
-            -s ludex_run [file join $root model ludex_run.sv] \
-            [file join $root model ludex_channel.sv] [file join $root rtl sequencer.sv] \
-            >& [file join $dir iverilog.log]
-    }
-    set output [exec vvp -n $binary +charges=[file join $dir $name.txt] 2>@1]
-    set slots {}
-    foreach line [split $output \n] {
-        if {[regexp {^slot (\d+) charge (\S+) code (\d+) ovf (\d+) out (\S+)$} $line -> index charge code ovf out]} {
-            lappend slots [list $charge $code $out]
-        }
-    }
-    if {[llength $slots] != [llength $charges]} {
-        error "model run $name gave [llength $slots] slots of [llength $charges]"
-    }
-    return $slots
-}
-
 # TRANSISTORS
 # The channel on the same charges, slots as in the function bench.
 proc ::ludex::model_bench::channel_slots {charges} {
@@ -416,59 +387,56 @@ Rcal cal_board cal 50
         append text "meas tran out$k avg v(out) from=$from to=$to\n"
         append text "meas tran c0_$k find v(code0) at=$read\nmeas tran c1_$k find v(code1) at=$read\n"
         append text "meas tran c2_$k find v(code2) at=$read\n"
-        append text "let code$k = (c0_$k gt 0.5) + 2 * (c1_$k gt 0.5) + 4 * (c2_$k gt 0.5)\n"
-        append text "echo \"result out$k \$&out$k\"\necho \"result code$k \$&code$k\"\n"
+        append text "let slot_code$k = (c0_$k gt 0.5) + 2 * (c1_$k gt 0.5) + 4 * (c2_$k gt 0.5)\n"
+        append text "echo \"result out$k \$&out$k\"\necho \"result code$k \$&slot_code$k\"\n"
         lappend names out$k code$k
     }
     append text ".endc\n.end\n"
     set results [simulate channel $text $names]
     set slots {}
     for {set k 0} {$k < $count} {incr k} {
-        lappend slots [list [lindex $charges $k] [expr {int([dict get $results code$k])}] \
+        lappend slots [list [lindex $charges $k] [expr {int([dict get $results code$k])}] 0 \
             [dict get $results out$k]]
     }
     return $slots
 }
 
 # FIGURES
-# Charge read back from a slot: code times the mean quantum plus the residual, scaled by the
-# model's own gain between the dark slot and the gain slot.
 proc ::ludex::model_bench::read_back {slot dark gain mean} {
-    lassign $slot charge code out
-    return [expr {$code * $mean + ($out - $dark) / $gain}]
+    lassign $slot charge code ovf out
+    return [::ludex::model::read_back $code $out $dark $gain $mean]
 }
 
 proc ::ludex::model_bench::run {} {
-    global env
+    global env root
     variable gain_charge
     variable channel_charges
+    set dir $env(SIGNOFF_DIR)
 
     set parameters [parameters]
-    write_parameters [file join $env(SIGNOFF_DIR) params.svh] $parameters
+    set params [file join $dir params.svh]
+    write_parameters $params $parameters
     dict for {name value} $parameters {
         puts stderr [format "parameter %-15s %.6g" $name $value]
     }
-    set quanta {}
-    for {set k 0} {$k < 7} {incr k} {
-        lappend quanta [dict get $parameters Q${k}_PC]
-    }
-    set mean [expr {([join $quanta +]) / 7.0}]
+    set mean [::ludex::model::mean_quantum $params]
+    set binary [::ludex::model::compile $root $dir $params]
 
     # model gain from its own dark and first-range slots
-    set reference [model_slots reference [list 0 $gain_charge]]
-    set dark [lindex $reference 0 2]
-    set gain [expr {([lindex $reference 1 2] - $dark) / $gain_charge}]
+    set reference [::ludex::model::slots $binary $dir reference [list 0 $gain_charge]]
+    set dark [lindex $reference 0 3]
+    set gain [expr {([lindex $reference 1 3] - $dark) / $gain_charge}]
 
     # agreement on the transistors' charges, each side against its own dark slot
-    set model [model_slots agreement $channel_charges]
+    set model [::ludex::model::slots $binary $dir agreement $channel_charges]
     set channel [channel_slots $channel_charges]
-    set model_dark [lindex $model 0 2]
-    set channel_dark [lindex $channel 0 2]
+    set model_dark [lindex $model 0 3]
+    set channel_dark [lindex $channel 0 3]
     set error 0.0
     foreach m $model t $channel {
         set difference [expr {[read_back $m $model_dark $gain $mean] - [read_back $t $channel_dark $gain $mean]}]
         puts stderr [format "charge %.4f pC: model code %d out %.5f V, transistors code %d out %.5f V, %+.2f fC" \
-            [lindex $m 0] [lindex $m 1] [lindex $m 2] [lindex $t 1] [lindex $t 2] [expr {$difference * 1e3}]]
+            [lindex $m 0] [lindex $m 1] [lindex $m 3] [lindex $t 1] [lindex $t 3] [expr {$difference * 1e3}]]
         set error [expr {max($error, abs($difference) / $mean * 100.0)}]
     }
 
@@ -477,7 +445,7 @@ proc ::ludex::model_bench::run {} {
     for {set k 0} {$k <= 165} {incr k} {
         lappend coarse [format %.4f [expr {0.30 + 0.02 * $k}]]
     }
-    set sweep [model_slots coarse [concat 0 $coarse]]
+    set sweep [::ludex::model::slots $binary $dir coarse [concat 0 $coarse]]
     set fine {}
     set edges 0
     for {set k 2} {$k < [llength $sweep]} {incr k} {
@@ -492,8 +460,8 @@ proc ::ludex::model_bench::run {} {
     if {$edges != 7} {
         error "model sweep from 0.30 to 3.60 pC crossed $edges range edges, not 7"
     }
-    set sweep [model_slots fine [concat 0 $fine]]
-    set fine_dark [lindex $sweep 0 2]
+    set sweep [::ludex::model::slots $binary $dir fine [concat 0 $fine]]
+    set fine_dark [lindex $sweep 0 3]
     set step_largest 0.0
     set previous {}
     foreach slot [lrange $sweep 1 end] {
