@@ -10,7 +10,7 @@ GDS      := $(BUILD)/layout/core.gds
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup rtl layout layout-png function bench tcl-test signoff test clean
+.PHONY: all setup rtl layout layout-png logic function bench tcl-test signoff test clean
 
 all: rtl layout
 
@@ -24,6 +24,9 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $(RTL)
+
+logic:
+	bash tb/run.sh
 
 # LAYOUT
 # Always redrawn, because it takes seconds and a planted fault edits the script in place.
