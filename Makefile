@@ -13,7 +13,7 @@ PARAMS   := model/params_typ.svh
 RECORDS  := doc/records
 PLOT_LIB := $(BUILD)/python
 
-.PHONY: all setup rtl layout layout-png flow transfer plots function bench tcl-test signoff test clean
+.PHONY: all setup rtl layout layout-png logic flow transfer plots function bench tcl-test signoff test clean
 
 all: rtl layout
 
@@ -27,6 +27,9 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $(RTL)
+
+logic:
+	bash tb/run.sh
 
 # LAYOUT
 # Always redrawn, because it takes seconds and a planted fault edits the script in place.
