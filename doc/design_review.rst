@@ -68,8 +68,9 @@ or test that covers it. Where that bench is not built yet, the row says so and t
        and 2, the logic bench injects 3.6 and 5 pC.
      - Fault ``trim_bits_swapped`` fails ``spec:trim_step`` on the extracted core (channel
        configuration), and fault ``broken_unit`` fails ``lvs`` (core configuration), both in
-       run C. The small quantum and the sequencer that wraps come with the model and the logic
-       bench (pending).
+       run C. Fault ``quantum_small`` (schematic and layout script) fails ``spec:range_edge``
+       through the model bench, and fault ``sequencer_wrap`` fails ``spec:logic``; the ``logic``
+       bench injects 3.6 and 5 pC.
    * - R8
      - A reset switch sized for 150 Ohm moved the baseline by about 130 mV, and the sampler on
        ``pre`` during reset cut the phase margin to 26 degrees.
@@ -96,8 +97,8 @@ or test that covers it. Where that bench is not built yet, the row says so and t
      - major
      - The first quantum may only leave up to tick 17, after which the pump stays off for the
        slot.
-     - Sequencer window ``TICK_LAST_FIRE``. Late comparator edges in the logic bench are
-       pending with that bench.
+     - Sequencer window ``TICK_LAST_FIRE``. The ``logic`` bench crosses the threshold at
+       ticks 17.3, 22 and 28.3 and checks that the code stays as it was.
    * - S2
      - The follower's noise, sampled once by the ADC, was missing from the ENC budget and would
        add about 270 e.
@@ -229,3 +230,34 @@ crossings that no bench used. Rows D1 to D13 keep those findings.
      - The fault swaps trim bits 1 and 2 on the core's instance in the channel, which stays
        schematic.
      - Fault ``trim_bits_swapped``, row ``trim_step``.
+   * - V1
+     - The noise levers that cost nothing left about 490 e, 2 % inside the row.
+     - major
+     - Drain sink at M1's drain, keeper filter on the follower's bias, wide devices as drawn
+       units (D1 to D3).
+     - ``noise`` bench at slow_hot, row ``enc``.
+   * - V2
+     - The bypass tick after the seventh quantum came one edge late.
+     - major
+     - As D6.
+     - ``full_scale`` bench at its worst phase.
+   * - V3
+     - The trim fault no longer reached the extracted core.
+     - major
+     - As D13.
+     - Fault ``trim_bits_swapped``.
+   * - V4
+     - The model takes its quanta from the same extracted core as the transistors, so a
+       quantum built 3 % small moves both alike and the agreement does not see it.
+     - major
+     - The model bench also prints the largest step of the model's transfer at a range edge
+       against the mean quantum.
+     - Row ``range_edge`` (4.4 fC at typ) and fault ``quantum_small``, planted in the pump's
+       schematic and in the layout script, with ``make layout`` as its build.
+   * - V5
+     - The new items of the last issue would have taken CI well past 30 minutes.
+     - major
+     - Wide devices with ``m``, trim by ramps, short benches for the crossings, and a model
+       bench with three channel slots and block benches of seconds.
+     - CPU time of every bench printed by ``scripts/bench_times.py``, sum in
+       ``doc/budgets.rst``.

@@ -388,3 +388,28 @@ vbase to vbase + 0.44 V stays at least 73.8 dB there. A target set by a replica 
 devices would track them. It is listed as ``crossing_headroom`` in ``signoff/pending``. The
 stability bench first reported margins a turn high at sf, because ``cph`` unwraps from the low
 end. The phase is now brought into the turn below zero before the margin is taken.
+
+Model of the channel
+--------------------
+
+The model bench measures its parameters on block benches at the corner: the seven quanta on
+the extracted core, the threshold on ``pre`` at each trim code (a rising DC sweep, so a
+hysteresis would be taken on the side that fires) and the comparator's delay, the
+preamplifier's gain, settling and slew on the whole front end with its switches driven from the
+bench, the sampler's divider, RC and pedestal, and the follower's transfer through three
+points, its time constant and its rising slew. Failures met while it was built:
+
+- The model's slot driver started its clock low, so the clock first rose at 100 ns where the
+  channel benches' clock rises at 0 ns, and every charge arrived 100 ns into tick 9. The
+  sequencer's testbench showed the first quantum one tick late. The driver's clock now starts
+  high.
+- A vector named ``code0`` made with ``let`` in the channel deck shadowed the node ``code0``,
+  so the next ``meas ... v(code0)`` read the scalar and failed. The deck's vectors are now named
+  ``slot_code``.
+- Measures made in a DC analysis are not visible once a transient has made a new plot, so the
+  follower deck echoes its DC points before the transient and the comparator's delay runs in a
+  deck of its own.
+- The first cut took 2.5 CPU minutes in the block benches alone, most of it in the eight
+  threshold sweeps at 0.25 mV steps over 0.4 V. The sweeps now cover 0.65 to 0.95 V at 0.5 mV,
+  which ngspice's interpolation resolves well below 1 fC, and the transistor channel runs
+  three slots (dark, 1.60 pC and 3.30 pC).

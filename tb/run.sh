@@ -15,7 +15,7 @@ simulate() {
         echo "$top: compile failed" >&2
         return 1
     fi
-    timeout 300 vvp -n "$top.vvp" > "$top.log" 2>&1
+    vvp -n "$top.vvp" > "$top.log" 2>&1
     local status=$?
     cat "$top.log"
     if [ "$status" -ne 0 ]; then

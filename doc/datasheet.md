@@ -1,0 +1,203 @@
+# Ludex readout channel
+
+Ludex is a hard-macro readout channel for one column of a pulsed X-ray pixel detector, in IHP
+SG13G2 at 1.2 V. A charge preamplifier integrates the electrons of the column on 1 pF. When the
+charge passes about 0.49 pC a continuous-time discriminator fires, and a zero-balance charge
+pump driven by a 3-bit sequencer removes one 0.4375 pC quantum per 200 ns clock until the
+residual is below threshold or the code reaches 7. A correlated double sampler with an RC of
+about 250 ns halves the residual, and a PMOS source follower hands it to an external ADC. One
+channel covers 3.5 pC (about 10^4 photons at 8 keV) in eight ranges:
+
+    charge = code x 0.4375 pC + residual
+
+```
+ detector       +------------ preamp ------------+        +--------- sampler ----------+
+ 15 pF, 50 Ohm  | thick-oxide PMOS input, drain   |  pre   | R 12.5k   Cc 40p            |  s  follower
+ 100 pA    in --+--|>  and fold sinks, cascode ---+--+-----+--/\/\--+--||--+------------+--- PMOS SF --- out
+           |    | Cf 1p, preset switches          |  |     | bypass, park, clamp, Cg 40p|     80 pF, ADC 10 pF
+  cal -||--+    +---------------------------------+  |     +----------------------------+
+  Cinj 0.5p|                                         |
+           |  +======================== core (drawn) ==========================+
+           +--| pump: 7 quanta of 2 cap_cmim units      discriminator, 3-bit   |---> comp
+           |  |       vpl 0 V -> vph 2.0 V              trim current DAC       |  |
+           |  +================================================================+  |
+           |    <--- pump[6:0] ---+                                                 |
+           +-------------- sequencer (5 MHz, SystemVerilog) <-----------------------+---> code[2:0], ovf
+```
+
+The preamplifier is preset at the start of every slot, so `pre` always starts from vbase and
+the threshold is the difference of two references (vthr - vbase). The pump and the
+discriminator form the core, which is drawn in Magic as a common-centroid array of 14 quantum
+units in a ring of dummies, beside the discriminator with an interdigitated input pair.
+
+![core layout](core_layout.png)
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| in | analog in | 0.3 to 0.8 V DC | detector column, electrons arrive here |
+| out | analog out | 0.35 to 0.85 V | residual for the external ADC (10 pF load) |
+| cal | analog in | 0 to 1.2 V, falling step | test charge through Cinj = 0.5 pF, Q = Cinj x step |
+| pre | analog out | vbase to vbase + 0.55 V | preamplifier output, for probing only (60 fF load at most) |
+| vph | reference | 2.000 V | upper pump reference, quantum = 218.8 fF x (vph - vpl) |
+| vpl | reference | 0 V | lower pump reference |
+| vbase | reference | 0.30 V | preamplifier baseline after preset |
+| vthr | reference | 0.79 V | discriminator threshold, vbase + 0.49 V |
+| ibias | bias | 10 uA into the pin | master current, every bias is mirrored from it |
+| clk | digital in | 5 MHz, rail to rail | sequencer clock |
+| slot | digital in | rail to rail | acquisition slot, high for a measurement |
+| rst_n | digital in | rail to rail | asynchronous reset of the sequencer, active low |
+| trim0, trim1, trim2 | digital in | static | threshold trim code, trim2 is the most significant bit |
+| code0, code1, code2 | digital out | 1 pF load | pump code of the last slot, valid from tick 28 until the next slot |
+| ovf | digital out | 1 pF load | residual above threshold at code 7 |
+| vdd, vss | supply | 1.2 V | 1.08 to 1.32 V |
+
+Each reference should be driven through at most 100 Ohm and decoupled with 10 nF, as on the
+benches. In a multi-channel array vbase and vthr come from a shared threshold DAC.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -20 | 27 | 60 | C |
+| Clock frequency | | 5 | | MHz |
+| slot high (29 ticks and the ADC conversion) | 5.8 | 6 | | us |
+| slot low | 2 | | | us |
+| Detector capacitance | | 15 | | pF |
+| Detector series resistance | | 50 | | Ohm |
+| Detector leakage | | | 100 | pA |
+| Charge per slot, full code | 0 | | 3.5 | pC |
+| ADC input load | | 10 | | pF |
+
+Charges above 3.5 pC give code 7 with ovf set. `slot` must then stay low for at least 2 us so
+that the preset recovers from the over-range charge (20 pC was tested).
+
+## Slot timing
+
+The sequencer counts 200 ns ticks from the first rising clock edge after `slot` rises. The
+comparator is sampled on the falling clock edge and the code advances on the rising edge, so a
+marginal decision has 100 ns to resolve.
+
+| Tick | Action |
+|---|---|
+| slot low | preset, park and clamp on, track and bypass off, pump drives cleared, code and ovf held |
+| 0 | preset released, code and ovf cleared |
+| 1 | park off, track and bypass on |
+| 4 | bypass off |
+| 8 | clamp off (first CDS sample), pump armed |
+| 9 | earliest useful arrival of the charge |
+| 17 | last tick that can send a first quantum |
+| after pumping | bypass on for one tick, then the pump stays off for the rest of the slot |
+| 28 | track off (second CDS sample, 4.0 us after the first), code valid, ovf set if the comparator is still high at code 7 |
+
+The ADC samples `out` between tick 28.5 and the fall of `slot`. A charge that crosses the
+threshold after tick 17 keeps code 0 and leaves a residual above range. A slot that ends while
+the pump is running stops the pump at once, and the next slot starts clean.
+
+## Results
+
+Every figure below comes from the channel's sign-off run @RUN@ on commit @COMMIT@, and names its
+source. "Schematic" means the bias, preamplifier, sampler and follower as SPICE subcircuits with
+estimated wire loads, with the drawn core simulated as its extracted netlist. "Extracted" is
+the core alone. "Model" is the real-number model with the parameters that its bench measured at
+typical.
+
+@RESULTS@
+
+The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 60 C, resistors wcs), slow_cold
+(ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs). MIM capacitors stay typical.
+Crossed corners (sf and fs, and resistors against transistors) were run once outside CI and
+are listed in the design notes. All of them hold, except the preamplifier's headroom at ff and
+sf with 1.08 V and 60 C, which falls to 5 mV against the project's 30 mV while the open-loop gain
+stays above 73 dB.
+
+### Transfer
+
+![transfer](transfer.png)
+
+The transfer of the model across the eight ranges, in steps of 2 fC from 0 to 3.6 pC, is
+recorded in `doc/records/transfer.csv` by `make transfer`. The read-back error stays within
+@TRANSFER_ERROR@ fC, and the largest nonlinearity of any range is @TRANSFER_LIN@ % of 0.44 pC.
+Each range edge moves the read-back by at most @EDGE@ fC, so the quanta join without a visible
+step.
+
+### Residual nonlinearity
+
+![linearity](linearity.png)
+
+Twelve charges from 0 to 0.44 pC, read at `out` on transistors at each corner. The deviation
+from the fitted line is largest near the baseline, where a cascode comes close to leaving
+saturation.
+
+## Noise
+
+![noise](noise.png)
+
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The `.noise` spectrum of the channel in its integrating state is weighted
+by the CDS transfer 4 sin^2(pi f T) with T = 4 us and by the sampler's RC, and the kT/C of both
+samples, the leakage shot noise and the follower's noise at `out` are added in quadrature. The
+estimate at slow_hot is @ENC@ e rms, against 500 e rms.
+
+The estimate leaves out:
+- the noise of the switches while they move, and the charge they inject, which the pedestal of a
+  dark frame removes;
+- the ADC's own noise;
+- noise below 1 kHz at `out`, which assumes that a dark frame renews the pedestal at least every
+  millisecond.
+
+## Power
+
+@POWER@ mW at typical and 1.2 V over one slot with three quanta, from every supply and
+reference. The preamplifier takes about 0.87 mA, the discriminator 20 uA, the follower 21 uA and
+the bias branches about 15 uA.
+
+## Threshold trim
+
+The firing charge of each channel is trimmed to 0.49 pC with the three trim pins, using the test
+charge on `cal`. A falling ramp on `cal` injects Cinj x dV into `in` at a known rate, and the
+code read at tick 28 (or the time of the first quantum) shows whether the pump fired. The
+procedure in `tcl/trim.tcl` is the one to run on the tester:
+
+1. Hold the channel in slots as in normal operation and start each ramp at tick 9.
+2. At trim code 0 and trim code 7, ramp from 400 to 520 fC and from 460 to 580 fC at 0.05 fC/ns,
+   and take the charge at which the pump first fires. A bracket that misses is moved by its own
+   span, at most four times.
+3. The step is the span of the two firing charges over seven. Predict the code nearest 490 fC.
+4. Measure that code finely (a 24 fC bracket at 0.01 fC/ns), then its neighbour on the far side
+   of 490 fC, walking on while both lie on one side.
+5. Keep the code whose firing charge is nearer to 490 fC.
+
+Each ramp is one slot, and a channel takes four to six slots. The trim step is about 11 fC at
+typical and @TRIM_STEP@ fC at worst, and codes 0 and 7 fire at about 457 and 534 fC at typical,
+so the range covers three sigma of the preamplifier's and comparator's offset.
+
+## Offsets after trim
+
+The threshold offset is stated after trim. Over 16 mismatch samples at each of slow_cold and
+slow_hot, the trimmed firing charge lies within @TRIM@ fC of 0.49 pC, against 12 fC, and 0.49 pC
+lies between @TRIM_RANGE@ of the way from the firing charge of code 0 to that of code 7 (mean
+and 3 sigma). Before trim, the preset leaves `pre` @PRESET@ mV above vbase at worst and the
+mismatch spread of that offset is below 1 mV.
+
+## Gain calibration
+
+The absolute spread of cap_cmim sets Cf, the quanta and Cinj together, so it is a gain error
+common to the eight ranges of a channel. It is removed by flat-field calibration of the
+detector, and the benches keep MIM capacitors typical for that reason. What calibration cannot
+remove is the mismatch between quanta, which the common-centroid array holds within 0.33 % of
+the mean on the extracted core.
+
+## Verification
+
+| What | How | Result |
+|---|---|---|
+| sequencer | self-checking testbench around the model, every range, 3.6 and 5 pC, late comparator edges, back-to-back slots, slot falling while pumping, rst_n in a slot | @LOGIC@ failures |
+| reset | Icarus, every input unknown or toggling during reset | @RESET@ unknown outputs |
+| sequencer flow | OpenROAD flow of the kit, slow and fast corners, 5 % derate, 5 MHz | setup slack @SETUP@ ns, hold slack @HOLD@ ns, @ROUTE@ router violations |
+| core | DRC and LVS in sign-off, extraction by Magic | clean, matched |
+| planted faults | trim bits 1 and 2 swapped, one quantum 3 % small, a broken unit in the core, a sequencer that wraps past code 7 | all four caught |
+
+Open items stay in `signoff/pending` with their best figures.
