@@ -21,11 +21,6 @@ def rows(path):
     return list(csv.DictReader(lines))
 
 
-def comments(path):
-    with open(path) as handle:
-        return [line[1:].strip() for line in handle if line.startswith("#")]
-
-
 def transfer(records, output):
     data = rows(records / "transfer.csv")
     charge = [float(row["charge_pc"]) for row in data]
@@ -70,10 +65,13 @@ def linearity(records, output):
 
 def noise(records, output):
     data = rows(records / "noise.csv")
-    labels = [row["source"] for row in data]
+    # groups inside the front-end term are indented in the record
+    parts = [row["source"].startswith(" ") for row in data]
+    labels = [("front end: " if part else "") + row["source"].strip() for row, part in zip(data, parts)]
     values = [float(row["enc_e"]) for row in data]
-    figure, axis = plt.subplots(figsize=SIZE)
-    axis.barh(labels[::-1], values[::-1])
+    colors = ["tab:gray" if part else "tab:blue" for part in parts]
+    figure, axis = plt.subplots(figsize=(6.4, 4.4))
+    axis.barh(labels[::-1], values[::-1], color=colors[::-1])
     axis.set_xlabel("ENC (e rms)")
     axis.set_title("Noise estimate at slow_hot")
     for index, value in enumerate(values[::-1]):

@@ -2,6 +2,7 @@
 """Datasheet records from the run folders of one whole sign-off run of the channel.
 Usage: records.py SPEC_FOLDER RUN_NAME RECORDS"""
 
+import csv
 import pathlib
 import re
 import sys
@@ -37,18 +38,28 @@ def linearity(spec, run, records):
 
 
 def noise(spec, run, records):
+    """The terms of the total, and the groups of the front end above 10 e."""
     log = spec / "noise" / "slow_hot" / "command.log"
-    lines = [f"# Noise estimate at slow_hot from .noise, noise bench of {run}.", "source,enc_e"]
-    found = 0
+    rows = []
+    in_front_end = True
     for text in log.read_text().splitlines():
         match = ESTIMATE.match(text)
-        if not match or match[1]:
+        if not match:
             continue
-        lines.append(f"{match[2]},{float(match[3]):.1f}")
-        found += 1
-    if found < 5:
-        raise SystemExit(f"{log}: {found} noise terms")
-    (records / "noise.csv").write_text("\n".join(lines) + "\n")
+        indented, label, value = bool(match[1]), match[2], float(match[3])
+        if not indented:
+            rows.append((label, value))
+            in_front_end = False
+        elif in_front_end and value >= 10.0:
+            rows.append((f"  {label}", value))
+    if sum(1 for label, _ in rows if not label.startswith(" ")) < 5:
+        raise SystemExit(f"{log}: too few noise terms")
+    with open(records / "noise.csv", "w", newline="") as handle:
+        handle.write(f"# Noise estimate at slow_hot from .noise, noise bench of {run}.\n")
+        writer = csv.writer(handle)
+        writer.writerow(["source", "enc_e"])
+        for label, value in rows:
+            writer.writerow([label, f"{value:.1f}"])
 
 
 def main():

@@ -60,6 +60,7 @@ dict for {code points} $by_code {
         $code [llength $xs] [lindex $xs 0] [lindex $xs end] $deviation]
 }
 
+file mkdir [file dirname $record]
 set handle [open $record w]
 puts $handle "# Transfer of the channel model, written by tcl/transfer.tcl from [file tail $params]."
 puts $handle [format "# read-back gain %.5f V/pC, mean quantum %.3f fC" $gain [expr {$mean * 1e3}]]

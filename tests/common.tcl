@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spice noise measure trim} {
+foreach part {spice noise measure trim model} {
     source [file join $root tcl $part.tcl]
 }
 set cases [file join $root tests cases]
