@@ -388,3 +388,121 @@ vbase to vbase + 0.44 V stays at least 73.8 dB there. A target set by a replica 
 devices would track them. It is listed as ``crossing_headroom`` in ``signoff/pending``. The
 stability bench first reported margins a turn high at sf, because ``cph`` unwraps from the low
 end. The phase is now brought into the turn below zero before the margin is taken.
+
+Attempts on the follower's settling
+-----------------------------------
+
+The plan asks ``out`` to settle to 0.1 % in 400 ns into XCo and the ADC's 10 pF. We tried four
+changes of the follower on branch follower and none meets it together with the 450 e aim, the
+1.2 mW budget and the 0.35 to 0.85 V range, so the follower is unchanged.
+
+Settling was measured with ``tests/cases/follower_settling.sp``, which places the bias block,
+the follower and the ADC load and steps ``s`` from 0 V to 0.25 V, back, to 0.05 V and back. The
+first run drives ``s`` through 6.25 kOhm onto 40 pF, the sampler's 250 ns. The second drives it
+through 50 Ohm and gives the follower's own step response, which is the figure held against
+400 ns. The deck is run as a bench by adding it to a copy of ``signoff/channel.toml``. The band
+is 0.1 % of the step of ``out``. Note that behind the 250 ns RC, ``s`` itself needs about
+1.7 us (6.9 time constants) to come within 0.1 %, so ``out`` cannot settle in 400 ns from the
+edge whatever the follower.
+
+The follower runs in moderate inversion. At 20 uA, XMf has 0.26 mS (13 /V) at the operating
+point of the settling deck (typ, branch follower, attempt 0), because the output range sets its
+source-gate voltage near 0.46 V. A 58 ns time constant into 90 pF needs
+about 1.5 mS, which is about 120 uA at this gm/Id rather than the 60 to 80 uA estimated for
+weak inversion. A wider follower in weak inversion would lower ``out``, whose low end has only 34 mV of margin
+(0.384 V at fast_cold, 60 C, 1.08 V in attempt 2).
+
+The attempts were:
+
+1. XCo from 80 pF to 20 pF (m=4 to m=1).
+2. XMs from 22 to 37 units (20 uA to 35 uA) and XMf from 12 to 20 units. With XMf left at 12
+   units ``out_high`` reached 0.874 V at slow_hot, -20 C, 1.32 V, so XMf was widened to keep
+   the current density.
+3. Attempt 2 with XCo at 40 pF (m=2).
+4. Attempt 2 with XCo at 20 pF (m=1).
+
+Settling is the follower's own step response (50 Ohm source), worst of the four edges, from the
+settling deck. The noise terms are the ``noise`` bench at slow_hot. Power is the ``power`` bench
+at typ, and the range is the ``follower`` bench over typ, slow_hot, slow_cold and fast_cold at
+both ends of supply and temperature. The power of attempt 2 was run with XMf still at 12
+units, which carries the same current. Attempts 3 and 4 carry the current and devices of
+attempt 2 and take its power and range. Attempt 1 changes neither and keeps the 1.182 mW and
+0.38 to 0.83 V of run B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - typ (ns)
+     - slow_hot (ns)
+     - slow_cold (ns)
+     - fast_cold (ns)
+     - behind 250 ns (ns)
+     - at ``out`` (e rms)
+     - ENC (e rms)
+     - power (mW)
+     - out (V)
+   * - 0, as on main
+     - 2938
+     - 3082
+     - 2538
+     - 2713
+     - 3017
+     - 147.8
+     - 410.8
+     - 1.182
+     - 0.38 to 0.83
+   * - 1, XCo 20 pF
+     - 1016
+     - 1066
+     - 877
+     - 937
+     - 1810
+     - 236.7
+     - 452.5
+     - 1.182
+     - 0.38 to 0.83
+   * - 2, 35 uA
+     - 1772
+     - 1860
+     - 1530
+     - 1636
+     - 1855
+     - 145.3
+     - 410.2
+     - 1.198
+     - 0.384 to 0.833
+   * - 3, 35 uA, XCo 40 pF
+     - 1007
+     - 1058
+     - 870
+     - 930
+     - 1739
+     - 187.7
+     - 428.6
+     - 1.198
+     - 0.384 to 0.833
+   * - 4, 35 uA, XCo 20 pF
+     - 625
+     - 657
+     - 539
+     - 577
+     - 1740
+     - 234.7
+     - 451.7
+     - 1.198
+     - 0.384 to 0.833
+
+Each falls short for its own reason:
+
+- Attempt 1 settles in 1.07 us and raises the ENC to 452.5 e, above the 450 e aim.
+- Attempt 2 takes 1.86 us. At 1.198 mW it spends the whole supply budget.
+- Attempt 3 meets the noise, power and range and settles in 1.06 us, still 2.6 times the target.
+- Attempt 4 is the fastest at 657 ns and misses the 450 e aim at 451.7 e.
+
+The follower term at ``out`` follows the total capacitance on ``out`` and barely the current.
+The 450 e aim leaves about 236 e for it, which holds XCo at 20 pF or more. Scaled from
+attempts 4 and 3, 400 ns would need about 60 uA with 20 pF and 90 uA with 40 pF. We did not
+try a class-AB or boosted stage. It would shorten the slew of the rising edge, but the last
+decades of settling are still set by the follower's gm into the load. We keep 80 pF and 20 uA,
+because ``out`` is read 4 us after the charge.
