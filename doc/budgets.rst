@@ -96,7 +96,7 @@ column is the first landing (run A), the second this design (run B).
      - 411
 
 The row of the specification is 500 e and our aim was 450 e. The levers taken were, in order:
-wide devices written as drawn units, a sink at M1's drain so that the fold sink carries 100 uA,
+wide devices written as drawn units, a sink at M1's drain so that the fold sink carries 111 uA,
 and a keeper filter on the follower's bias. The first sample moved two ticks later, but bypass
 now stays closed for three ticks so that the plate catches up with the preset, so the clamp
 still opens four ticks after bypass. The bypass term fell with the quieter front end. The follower term integrates from 1 kHz up, which assumes that dark frames renew the

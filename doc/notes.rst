@@ -178,6 +178,18 @@ crossing lands 5 ns after a falling edge, the worst phase: 1.75 us at typ and 1.
 slow_hot on commit f65b7c0, and 1.82 us at fast_cold in run B, against the design target of
 1.8 us.
 
+The last 16 ns at fast_cold were the downward slew of ``pre`` after the seventh quantum, when
+the bypass tick drags the 40 pF plate down with it at the fold sink's current less the output
+branch's. We tried three things, each with ``signoff sim`` on the bench alone:
+
+- Parking the plate at vdd, so that the bypass tick only sinks current, made the preset worse
+  (126 mV off vbase at tick 2 and 15 fC moved in the preset bench at typ).
+- The fold sink at 115 uA (XMsink m = 30) settled in 1.748 us at fast_cold but took the power at
+  typ to 1.2007 mW, over the specification's 1.2 mW.
+- The fold sink at 111 uA (m = 29) settles in 1.749 us at fast_cold with 1.196 mW at typ. The
+  headroom stays at 31.0 mV at slow_hot, the smallest phase margin at 54.0 degrees and the ENC
+  estimate at 411.3 e at slow_hot. This is the design now.
+
 Wiring of the drawn core
 ------------------------
 
@@ -530,4 +542,6 @@ The 450 e aim leaves about 236 e for it, which holds XCo at 20 pF or more. Scale
 attempts 4 and 3, 400 ns would need about 60 uA with 20 pF and 90 uA with 40 pF. We did not
 try a class-AB or boosted stage. It would shorten the slew of the rising edge, but the last
 decades of settling are still set by the follower's gm into the load. We keep 80 pF and 20 uA,
-because ``out`` is read 4 us after the charge.
+because ``out`` is read 4 us after the charge. The 15 uA that attempts 2 to 4 take has since
+gone to the fold sink, which now meets the full-scale design target at 1.196 mW, so the supply
+budget holds no more current for the follower.

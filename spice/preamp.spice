@@ -13,7 +13,7 @@ XMcascode fold vss m1_drain vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=5    ; 45 uA i
 XMdrain_sink m1_drain sink_gate vss vss sg13_hv_nmos w=47u l=3u ng=5 m=16 ; 765 uA in moderate inversion, long for flicker, narrow for little capacitance on m1_drain
 
 * FOLD AND OUTPUT BRANCH
-XMsink      fold fold_gate vss vss sg13_hv_nmos w=100u l=1u ng=10 m=26  ; 100 uA near weak inversion for a low saturation voltage, short for a small fold capacitance
+XMsink      fold fold_gate vss vss sg13_hv_nmos w=100u l=1u ng=10 m=29  ; 111 uA near weak inversion for a low saturation voltage, short for a small fold capacitance
 XMcascode_n pre cascode_n fold vss sg13_lv_nmos w=100u l=0.3u ng=10 m=4  ; weak inversion, low saturation voltage at 38 uA
 XMload      pre load_gate vdd vdd sg13_hv_pmos w=68u l=1u ng=7 m=9      ; 38 uA, alone because 0.23 V above pre holds one device
 
@@ -36,7 +36,7 @@ XMsink_keep_ref  sink_keep_gate sink_keep_gate drain_ref drain_ref sg13_lv_pmos 
 XMsink_keep_bias sink_keep_gate bn vss vss sg13_hv_nmos w=1.6u l=20u ng=1    ; 50 nA
 XCsink           sink_gate vss cap_cmim w=115u l=115u                        ; 20 pF, keeps the keeper noise below the slot band
 
-XMfold_ref       fold_ref fold_ref vss vss sg13_hv_nmos w=65u l=1u ng=7      ; XMsink over 40, sets the downward slew of pre
+XMfold_ref       fold_ref fold_ref vss vss sg13_hv_nmos w=65u l=1u ng=7      ; XMsink over 44.6, the full-scale settling needs the downward slew of pre at 111 uA
 XMfold_ref_bias  fold_ref bp vdd vdd sg13_hv_pmos w=40u l=1u ng=4           ; 2.5 uA
 XMfold_hold      fold_gate rst fold_ref vss sg13_lv_nmos w=2u l=0.13u ng=1    ; refreshes XCfold during reset
 XMfold_keep      fold_gate fold_keep_gate fold_ref vss sg13_lv_nmos w=0.15u l=15u ng=1 ; about 2 GOhm in weak inversion
@@ -61,7 +61,7 @@ XCtarget          target vss cap_cmim w=58u l=58u                            ; 5
 
 * CASCODE REGULATION
 * The amplifier holds the fold node on target and multiplies the output resistance of XMcascode_n.
-* Its noise reaches pre through the fold's resistance to ground, about 25 kOhm with the 80 uA sink.
+* Its noise reaches pre through the fold's resistance to ground.
 XMtail        tail load_gate vdd vdd sg13_hv_pmos w=64u l=1u ng=8 m=4         ; 16 uA, sets the noise of the regulation
 XMregulation  cascode_n fold tail tail sg13_hv_pmos w=60u l=0.6u ng=6 m=2       ; weak inversion, thick oxide for flicker and for tail headroom
 XMreference   mirror target tail tail sg13_hv_pmos w=60u l=0.6u ng=6 m=2        ; matched to XMregulation

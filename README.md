@@ -91,6 +91,12 @@ make test        # the Tcl tests, then signoff run on every configuration, as CI
 `make bench BENCH=noise CORNER=slow_hot` runs one bench at one corner while designing.
 `make flow` takes the sequencer through the OpenROAD flow into `build/flow` and prints its worst
 slacks over the slow and fast corners and the router's violations. It uses about 2 CPU minutes.
+`make logic` runs the sequencer's testbench and reset test in Icarus. `make transfer` records the
+model's transfer from 0 to 3.6 pC in `doc/records/transfer.csv` with the parameters in
+`model/params_typ.svh`, and `make plots` redraws the datasheet's plots from `doc/records`
+(it installs matplotlib from PyPI into `build/python` on first use).
+`scripts/records.py` writes the linearity and noise records from the run folders of a whole
+sign-off run.
 
 The channel's sign-off took 201 CPU minutes in run B, of which the function bench is 59, the
 trim search 62 and linearity 33, and the planted trim fault about 8 more. The core adds about 9.
@@ -118,9 +124,11 @@ stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) with Yosys, OpenROAD and
 | `spice/` | one block per file, `core.spice` (pump and discriminator) and `channel.spice` |
 | `layout/` | the Magic script of the core and the script of its picture |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `model/` | the real-number model of the channel, its slot driver and the parameters of one typical run |
+| `tb/` | the sequencer's self-checking testbench and reset test, around the model |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and run script |
 | `benches/` | ngspice decks and the board around the channel |
 | `tcl/` | noise integration, trim search, measurements and the command benches |
 | `tests/` | Tcl tests, `cases/` they read, `faults/` planted in copies |
 | `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
-| `doc/` | design review, design notes and budgets |
+| `doc/` | datasheet, design review, design notes, budgets, plots and the records behind them |

@@ -127,9 +127,10 @@ step.
 
 ![linearity](linearity.png)
 
-Twelve charges from 0 to 0.44 pC, read at `out` on transistors at each corner. The deviation
-from the fitted line is largest near the baseline, where a cascode comes close to leaving
-saturation.
+Twelve charges from 0 to 0.44 pC, read at `out` on transistors at each corner, against a line
+fitted to each corner's points. The deviation stays within @LIN_FC@ fC, which is @LIN@ % of
+0.44 pC against the specification's 1 % (and its 0.5 % stretch). The model's own ranges are
+more linear still (@TRANSFER_LIN@ %), because its only curvature is the follower's.
 
 ## Noise
 
