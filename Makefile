@@ -13,7 +13,7 @@ PARAMS   := model/params_typ.svh
 RECORDS  := doc/records
 PLOT_LIB := $(BUILD)/python
 
-.PHONY: all setup rtl layout layout-png logic flow transfer plots function bench tcl-test signoff test clean
+.PHONY: all setup rtl layout layout-png logic flow transfer trim-record plots function bench tcl-test signoff test clean
 
 all: rtl layout
 
@@ -48,6 +48,9 @@ layout-png: layout
 # The transfer runs the model with the parameters of one model bench run, kept in PARAMS.
 transfer: setup
 	tclsh tcl/transfer.tcl $(PARAMS) $(RECORDS)/transfer.csv
+
+trim-record: setup
+	tclsh tcl/trim_record.tcl $(PARAMS) $(RECORDS)/trim_model.csv
 
 # PLOTS
 # matplotlib is not on the machine, so it is installed into the build folder for the script.

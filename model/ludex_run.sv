@@ -35,7 +35,17 @@ module ludex_run;
 
   always #(PERIOD_NS / 2.0) clk = !clk;
 
-  // Each line of the charge file is one slot: charge in pC and its delay after tick 9 in ns.
+  // COMPARATOR
+  // Time of the first rising edge of comp after the charge starts, -1 if there is none.
+  real injected = 0.0;
+  real rise = -1.0;
+
+  always @(posedge comp)
+    if (rise < 0.0 && injected > 0.0) rise = $realtime - injected;
+
+  // SLOTS
+  // Each line of the charge file is one slot: a step of charge in pC at tick 9 plus a delay in
+  // ns, then a ramp of further charge in pC at a rate in pC/ns (0 0 for none).
   initial begin : slots
     string path;
     int    file;
@@ -43,23 +53,38 @@ module ludex_run;
     int    index;
     real   charge;
     real   delay;
+    real   ramp;
+    real   rate;
     real   sum;
     real   start;
+    real   offset;
 
     if (!$value$plusargs("charges=%s", path)) $fatal(1, "no +charges=FILE");
     if ($value$plusargs("trim=%d", index)) trim = index[2:0];
+
+    // A mismatch sample of the trim record moves every threshold by one offset.
+    if ($value$plusargs("threshold_offset_mv=%f", offset)) begin
+      #1;
+      for (int k = 0; k < 8; k++) u_channel.threshold[k] = u_channel.threshold[k] + offset * 1.0e-3;
+    end
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
 
     #151 rst_n = 1'b1;
     index = 0;
-    while ($fscanf(file, "%f %f\n", charge, delay) == 2) begin
+    while ($fscanf(file, "%f %f %f %f\n", charge, delay, ramp, rate) == 4) begin
       start = FIRST_SLOT_NS + SLOT_NS * index;
       #(start - $realtime) slot = 1'b1;
       fork
         #(SLOT_HIGH_NS) slot = 1'b0;
       join_none
       #(INJECT_NS + delay) u_channel.inject(charge);
+      injected = $realtime;
+      rise = -1.0;
+      if (ramp > 0.0 && rate > 0.0)
+        fork
+          ramp_charge(ramp, rate);
+        join_none
       #(READ_NS - AVERAGE_NS - INJECT_NS - delay);
 
       sum = 0.0;
@@ -68,12 +93,21 @@ module ludex_run;
         #5 sum = sum + out;
         count++;
       end
-      $display("slot %0d charge %.6f code %0d ovf %0d out %.7f", index, charge, code, ovf,
-               sum / count);
+      $display("slot %0d charge %.6f code %0d ovf %0d out %.7f rise %.3f", index, charge, code,
+               ovf, sum / count, rise);
       index++;
     end
     $fclose(file);
     $finish;
   end
+
+  // A ramp is delivered in steps of 1 ns.
+  task automatic ramp_charge(input real total, input real rate);
+    real left = total;
+    while (left > 0.0) begin
+      #1 u_channel.inject(left < rate ? left : rate);
+      left = left - rate;
+    end
+  endtask
 
 endmodule

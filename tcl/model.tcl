@@ -12,21 +12,33 @@ proc ::ludex::model::compile {root dir params} {
 
 # One slot for each charge (pC), injected at tick 9. Returns charge, code, ovf and out a slot.
 proc ::ludex::model::slots {binary dir name charges} {
+    set lines {}
+    foreach charge $charges {
+        lappend lines "$charge 0 0 0"
+    }
+    set slots {}
+    foreach slot [run $binary $dir $name $lines] {
+        lappend slots [lrange $slot 0 3]
+    }
+    return $slots
+}
+
+# Slots from lines of the driver's charge file. Returns charge, code, ovf, out and the time
+# from the start of the charge to the comparator's first rising edge (-1 for none) a slot.
+proc ::ludex::model::run {binary dir name lines {extra {}}} {
     set path [file join $dir $name.txt]
     set handle [open $path w]
-    foreach charge $charges {
-        puts $handle "$charge 0"
-    }
+    puts $handle [join $lines \n]
     close $handle
-    set output [exec vvp -n $binary +charges=$path 2>@1]
+    set output [exec vvp -n $binary +charges=$path {*}$extra 2>@1]
     set slots {}
     foreach line [split $output \n] {
-        if {[regexp {^slot \d+ charge (\S+) code (\d+) ovf (\d+) out (\S+)$} $line -> charge code ovf out]} {
-            lappend slots [list $charge $code $ovf $out]
+        if {[regexp {^slot \d+ charge (\S+) code (\d+) ovf (\d+) out (\S+) rise (\S+)$} $line -> charge code ovf out rise]} {
+            lappend slots [list $charge $code $ovf $out $rise]
         }
     }
-    if {[llength $slots] != [llength $charges]} {
-        error "model run $name gave [llength $slots] slots of [llength $charges]"
+    if {[llength $slots] != [llength $lines]} {
+        error "model run $name gave [llength $slots] slots of [llength $lines]"
     }
     return $slots
 }
