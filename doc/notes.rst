@@ -388,3 +388,167 @@ vbase to vbase + 0.44 V stays at least 73.8 dB there. A target set by a replica 
 devices would track them. It is listed as ``crossing_headroom`` in ``signoff/pending``. The
 stability bench first reported margins a turn high at sf, because ``cph`` unwraps from the low
 end. The phase is now brought into the turn below zero before the margin is taken.
+
+Attempts on the crossing headroom
+---------------------------------
+
+At ``pre`` = vbase the fold sink (XMsink) and the NMOS cascode (XMcascode_n) share the 0.3 V
+below ``pre``. Both run near weak inversion, where the kit's saturation voltage follows the
+temperature far more than the process. Together they take 238 to 242 mV at 60 C, 219 mV at 27 C
+and 184 to 189 mV at -20 C. The sum of their two margins is what any fold target can divide
+(``preamp_op`` at ``pre`` = vbase on commit 0d95f2e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sink + cascode_n margin (mV)
+   * - ff, 1.08 V, 60 C, res bcs
+     - 57.7
+   * - sf, 1.08 V, 60 C
+     - 60.4
+   * - fs, 1.08 V, 60 C
+     - 58.2
+   * - ss, 1.08 V, 60 C, res bcs
+     - 62.2
+   * - slow_hot
+     - 62.2
+   * - typ
+     - 80.9
+   * - the six corners at -20 C
+     - 111 to 116
+
+At ff and fs at 1.08 V and 60 C no fold voltage gives both devices 30 mV. At sf, slow_hot and
+ss with the resistors at bcs the fold must sit in a window 0.4 to 2.2 mV wide near 0.147 V. With
+the target replaced by a voltage source in a copy of the ``preamp_op`` deck, the fold halfway
+between the two saturation limits lay between 0.145 and 0.148 V at every corner, because the two
+saturation voltages move together. A target that tracks the devices is therefore close to a
+fixed fraction of vbase.
+
+The same copy showed that at ff and sf at 1.08 V and 60 C the regulation amplifier, not the
+target, set the fold:
+
+- The mirror (2 um by 8 um at 8 uA) sits at 0.64 to 0.68 V. XMreference is then in triode, and
+  XMmirror_out leaves saturation below about 0.4 V on ``cascode_n``, where ff needs 0.31 V and
+  sf 0.37 V. The fold stayed at 0.166 to 0.171 V with the target source at 0.10 or 0.12 V.
+- The clamp is not off in use. It sources 1.3 uA at ff and 1.4 uA at fs with ``cascode_n`` near
+  0.32 V, and the amplifier answers with about 6 mV of fold offset for each microampere.
+
+We tried three changes on branch fold and kept none of them in the schematic:
+
+1. The target is a divider of vbase (160 kOhm over 145 kOhm of rppd, 1 uA from vbase) in place
+   of the PMOS copy into 52 kOhm. The keeper and XCtarget stay. The mirror is 10 um by 4 um.
+2. As 1, with the clamp reduced to 0.5 um by 2 um.
+3. As 1, with the clamp at 0.3 um by 3 um and the lower resistor at 144 kOhm, which lowers the
+   target by 0.5 mV.
+
+Headroom and smallest gain from ``preamp_op`` (mV / dB), on commit 0d95f2e and branch fold, attempts 1 to 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0d95f2e
+     - attempt 1
+     - attempt 2
+     - attempt 3
+   * - ff, 1.08 V, 60 C, res bcs
+     - 5.0 / 73.8
+     - 17.5 / 75.1
+     - 24.6 / 76.1
+     - 27.2 / 76.4
+   * - sf, 1.08 V, 60 C
+     - 5.8 / 76.7
+     - 29.0 / 77.2
+     - 29.6 / 77.8
+     - 28.5 / 78.0
+   * - fs, 1.08 V, 60 C
+     - 27.1 / 75.0
+     - 21.3 / 76.1
+     - 26.4 / 77.0
+     - 28.4 / 77.3
+   * - ss, 1.08 V, 60 C, res bcs
+     - 16.4 / 76.0
+     - 29.2 / 77.5
+     - 28.2 / 77.9
+     - 27.3 / 78.1
+   * - ss, 1.32 V, -20 C, res wcs
+     - 45.1 / 82.9
+     - 54.4 / 82.8
+     - 54.3 / 82.9
+     - 53.7 / 82.9
+   * - sf, 1.32 V, -20 C
+     - 34.7 / 82.4
+     - 54.7 / 82.8
+     - 54.6 / 82.9
+     - 53.9 / 83.0
+   * - fs, 1.32 V, -20 C
+     - 37.1 / 81.4
+     - 55.4 / 82.0
+     - 55.3 / 82.6
+     - 54.4 / 82.7
+   * - ff, 1.32 V, -20 C, res wcs
+     - 50.6 / 81.4
+     - 52.4 / 81.6
+     - 54.2 / 82.3
+     - 55.4 / 82.6
+   * - typ
+     - 27.3 / 79.1
+     - 38.6 / 80.0
+     - 40.4 / 80.7
+     - 39.3 / 81.0
+   * - slow_hot
+     - 31.0 / 77.0
+     - 29.9 / 77.5
+     - 28.9 / 77.9
+     - 28.1 / 78.1
+   * - slow_cold
+     - 44.5 / 79.9
+     - 54.4 / 79.9
+     - 54.3 / 80.0
+     - 53.7 / 80.0
+   * - fast_cold
+     - 30.3 / 80.3
+     - 53.2 / 81.6
+     - 55.1 / 82.3
+     - 54.9 / 82.6
+
+Note that typ on commit 0d95f2e is below 30 mV as well. The locked row binds only at the slow
+corners. Each attempt fell short for its own reason:
+
+- Attempt 1 brings sf and ss with the resistors at bcs to 29 mV, but the clamp current moves
+  the fold 11 mV above target at ff and 7 mV at fs, and slow_hot drops to 29.9 mV.
+- Attempt 2 cuts the clamp offset at ff to about 4 mV. A residual offset of the amplifier leaves
+  the fold 0.7 mV below target at slow_hot, which then holds 28.9 mV.
+- Attempt 3 gives the best crossings (27.2 mV at worst, at ff) and loses slow_hot to 28.1 mV.
+  The weaker clamp also changes what it is there for. With ``pre`` driven to the top rail,
+  ``cascode_n`` settles at about 0.02 V against 0.18 V today (0.12 to 0.15 V with attempt 1's
+  mirror alone), so the recovery from saturation would have to be checked again on the
+  over-range and full-scale benches.
+
+Attempt 3 kept the other rows it was run on (branch fold, attempt 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Result
+   * - ``stability``
+     - slow_hot, fast_cold
+     - 54.1 and 54.6 deg
+   * - ``noise``
+     - slow_hot
+     - 412 e
+   * - ``power``
+     - typ
+     - 1.178 mW
+   * - ``baseline``
+     - typ, fast_cold
+     - 8.7 and 12.2 mV (12.4 mV at worst over 10 mismatch samples)
+
+A fold target alone cannot close the row, because it can give each device at most half of the
+sum in the first table, 28.9 mV at ff and 29.1 mV at fs at 1.08 V and 60 C. Closing it needs lower
+saturation voltages in XMsink and XMcascode_n, or more room below ``pre`` at vbase. The
+regulation amplifier's mirror and the clamp should be revisited with that change, because they
+decide whether the fold follows any target at the fast corners.
