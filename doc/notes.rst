@@ -396,8 +396,8 @@ at ff and 5.8 mV at sf at 1.08 V and 60 C, 16.4 mV at ss with the resistors at b
 fs at 1.08 V and 60 C, against the project's 30 mV at the slow corners. The fold target is a
 resistor carrying a mirrored current, so it follows the resistor corner and not the saturation
 voltages of the fold sink and the NMOS cascode that share the 0.3 V under ``pre``. The gain from
-vbase to vbase + 0.44 V stays at least 73.8 dB there. A target set by a replica of the two
-devices would track them. It is listed as ``crossing_headroom`` in ``signoff/pending``. The
+vbase to vbase + 0.44 V stays at least 73.8 dB there. It is listed as ``crossing_headroom`` in
+``signoff/pending``, with the attempts on a better target at the end of these notes. The
 stability bench first reported margins a turn high at sf, because ``cph`` unwraps from the low
 end. The phase is now brought into the turn below zero before the margin is taken.
 
