@@ -44,16 +44,18 @@ benches hold it high for 6 us and low for 2 us and read ``out`` at tick 28.5.
 Power at typical
 ----------------
 
-``power`` bench, typ, one slot with three quanta: 1.182 mW against 1.2 mW (run B of the
-README). The preamplifier takes 765 uA in its drain sink and 100 uA in its fold sink, M1 carries
-the difference less the 38 uA of the output branch, and the regulation 16 uA. The follower runs
+``power`` bench, typ, one slot with three quanta: 1.196 mW against 1.2 mW (run E of the
+README). The preamplifier takes 765 uA in its drain sink and 111 uA in its fold sink, M1 carries
+the difference less the 38 uA of the output branch, and the regulation 16 uA. The fold sink was
+raised from 100 uA to meet the full-scale design target (1.182 mW in run B). The follower runs
 at 20 uA from a 1 uA copy, because its 80 pF output capacitor limits its noise.
 
 Noise at slow_hot
 -----------------
 
 ``noise`` bench, slow_hot, an estimate from ``.noise`` in the integrating state. The first
-column is the first landing (run A), the second this design (run B).
+column is the first landing (run A), the second the design of run B. With the fold sink at
+111 uA, run E gives 411.3 e in all (fold sink 105.5 e), and the other terms as in run B.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +109,8 @@ CPU time of a whole run
 -----------------------
 
 ``scripts/bench_times.py`` prints the time of every bench after each configuration, summed over
-its runs. Each ngspice run has one thread, so the time of a run is its CPU time. Run B, on 5
-cores:
+its runs. Each ngspice run has one thread, so the time of a run is its CPU time. Run E is
+``.ci/run`` on a clean clone on 8 cores with nothing else running:
 
 .. list-table::
    :header-rows: 1
@@ -116,59 +118,71 @@ cores:
    * - Bench
      - Runs
      - CPU (min)
-   * - function (reltol 1e-4)
-     - 4
-     - 58.8
    * - trim (four ramps a sample)
      - 32
-     - 62.0
+     - 59.9
+   * - function (reltol 1e-4)
+     - 4
+     - 53.3
    * - linearity
      - 4
-     - 32.9
+     - 30.2
    * - trim_dac
      - 4
-     - 8.0
-   * - preset
-     - 4
-     - 7.7
+     - 8.6
    * - quanta, extracted core
      - 40
-     - 7.8
+     - 6.8
    * - full_scale
      - 4
-     - 7.2
+     - 6.3
+   * - preset
+     - 4
+     - 6.3
    * - overrange
      - 2
-     - 6.1
+     - 5.4
+   * - model (block benches, three channel slots, model sweeps)
+     - 1
+     - 4.4
    * - baseline
      - 14
-     - 4.4
+     - 3.5
    * - follower
      - 16
-     - 2.2
+     - 2.1
+   * - flow (OpenROAD, one thread)
+     - 1
+     - 1.9
    * - noise, power, preamp_op, stability
      - 8
-     - 4.1
+     - 4.7
+   * - logic (Icarus)
+     - 1
+     - 0.1
    * - channel, all benches
      - 
-     - 201.2
-   * - planted trim fault (trim_dac again at every corner)
-     - 4
-     - about 8
+     - 193.4
+   * - planted faults: trim_dac at every corner, model, logic
+     - 6
+     - 12.9
    * - core: DRC, LVS, extraction and quanta on its own
      - 40
-     - about 9
+     - about 7
+   * - whole run
+     - 
+     - about 213
 
-The whole is about 218 CPU minutes against the aim of 225. The function bench is the largest
-single run (15.5 minutes at fast_cold). ``.ci/run`` on 8 cores (run C of the README) took
-1789 s, with 192 CPU minutes in the channel's benches.
+``.ci/run`` took 1850 s in run E. The function bench is the largest single run (14.6 minutes at
+fast_cold), so the wall time is set by the four function runs and the trim samples packed
+around them.
 
 Full-scale timing
 -----------------
 
-``full_scale`` bench, run B, every corner: code 7 at the clock edge and at the worst phase,
+``full_scale`` bench, run E, every corner: code 7 at the clock edge and at the worst phase,
 whose crossing lands 5 ns after a falling edge. The worst phase settles to 1 % of 0.44 pC in
-1.75 to 1.82 us against 2.0 us, and the design target of 1.8 us is missed by 16 ns at fast_cold.
-The seventh quantum ends the pumping and opens the bypass on its own edge. The bypass then
-drags the sampler plate down with ``pre``, and the downward slew of ``pre`` is set by the fold
-sink less the output branch, about 60 uA.
+1.75 to 1.76 us against 2.0 us and the design target of 1.8 us. The seventh quantum ends the
+pumping and opens the bypass on its own edge. The bypass then drags the sampler plate down with
+``pre``, and the downward slew of ``pre`` is set by the fold sink less the output branch, about
+73 uA with the fold sink at 111 uA (1.82 us at fast_cold at 100 uA in run B).

@@ -188,7 +188,8 @@ branch's. We tried three things, each with ``signoff sim`` on the bench alone:
   typ to 1.2007 mW, over the specification's 1.2 mW.
 - The fold sink at 111 uA (m = 29) settles in 1.749 us at fast_cold with 1.196 mW at typ. The
   headroom stays at 31.0 mV at slow_hot, the smallest phase margin at 54.0 degrees and the ENC
-  estimate at 411.3 e at slow_hot. This is the design now.
+  estimate at 411.3 e at slow_hot. This is the design now, and run E gives 1.75 to 1.76 us at
+  the worst phase over the four corners.
 
 Wiring of the drawn core
 ------------------------

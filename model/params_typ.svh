@@ -1,14 +1,14 @@
-// Copied from the model bench of signoff sim at typ on commit 8407329; make transfer reads it.
+// Copied from the model bench at typ of run E (.ci/run on commit 3d6bcb9); make transfer reads it.
 // Channel model parameters at typ, written by tcl/model_bench.tcl.
-defparam u_channel.CF_PF = 1.00250675;
+defparam u_channel.CF_PF = 1.00223641;
 defparam u_channel.CIN_PF = 22;
-defparam u_channel.A0 = 1523.56589;
-defparam u_channel.TAU_PRE_NS = 8.267;
-defparam u_channel.SLEW_UP_V_US = 56.1259;
-defparam u_channel.SLEW_DOWN_V_US = 29.9321;
+defparam u_channel.A0 = 1536.0625;
+defparam u_channel.TAU_PRE_NS = 8.25;
+defparam u_channel.SLEW_UP_V_US = 55.2007;
+defparam u_channel.SLEW_DOWN_V_US = 34.9478;
 defparam u_channel.PRE_LOW_V = 0;
 defparam u_channel.PRE_HIGH_V = 1.19979;
-defparam u_channel.VBASE_V = 0.3103;
+defparam u_channel.VBASE_V = 0.310249;
 defparam u_channel.VREF_V = 0.3;
 defparam u_channel.LEAK_PA = 100;
 defparam u_channel.Q0_PC = 0.4374;

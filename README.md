@@ -33,29 +33,36 @@ trim search and the full-scale phase search are Tcl in `tcl/`.
 
 ## Results
 
-The figures below come from one whole `signoff run` of the channel configuration on the sources
-of commit 935fade, on 2026-12-20 (run B), and from the core configuration beside it. The pump
-and the discriminator are the drawn core, extracted by Magic, and the other blocks are
-schematics with estimated wire loads. The noise figure is an estimate from `.noise`, as ngspice
-has no periodic noise analysis. Rows marked open stand in `signoff/pending` with their reason.
+The figures below come from `.ci/run` on a clean clone of commit 3d6bcb9 with an empty HOME, on
+2026-12-20 (run E), which ran `signoff run` whole on the channel configuration and on the core
+configuration. Both ended in SIGNOFF PASS. The pump and the discriminator are the drawn core,
+extracted by Magic, and the other blocks are schematics with estimated wire loads. The noise
+figure is an estimate from `.noise`, as ngspice has no periodic noise analysis. The model's
+figures come from the real-number model with parameters measured at typical in the same run.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function_typ, function (wrong codes) | 0 | 0 | every corner | met |
-| residual_typ, residual (fC) | 35 | 4.10 | slow_hot, half the charges 60 ns into the clock period | met |
+| residual_typ, residual (fC) | 35 | 3.42 | slow_hot, half the charges 60 ns into the clock period | met |
 | full_scale_code | 7 | 7 | every corner, clock edge and worst phase | met |
-| full_scale_settle (us) | 2.0 | 1.82 | fast_cold, worst phase | met |
-| linearity (% of 0.44 pC) | 1.0 (stretch 0.5) | 0.058 | fast_cold | met, stretch met |
+| full_scale_settle (us) | 2.0 | 1.76 | slow_cold, worst phase | met |
+| linearity (% of 0.44 pC) | 1.0 (stretch 0.5) | 0.052 | fast_cold | met, stretch met |
 | enc (e rms, estimate) | 500 (stretch 350) | 411 | slow_hot | met, stretch open |
 | quanta (%) | 1.0 | 0.331 | typ, 10 samples a corner, extracted core | met |
-| trim (fC) | 12 | 4.98 | slow_hot, 16 samples each at slow_cold and slow_hot | met |
-| trim_range (position, mean and 3 sigma) | 0 to 1 | 0.33 to 0.51 | slow_cold, 16 samples | met |
+| trim (fC) | 12 | 5.35 | slow_hot, 16 samples each at slow_cold and slow_hot | met |
+| trim_range (position, mean and 3 sigma) | 0 to 1 | 0.34 to 0.51 | slow_cold, 16 samples | met |
 | trim_step (fC) | 20 | 12.5 | slow_hot | met |
-| power (mW) | 1.2 | 1.182 | typ | met |
+| power (mW) | 1.2 | 1.196 | typ | met |
 | stability (deg, smallest of four loops) | 45 | 54.0 | slow_hot | met |
+| model (residual difference, % of its range) | 1 | 0.24 | typ, model against transistors on 0, 1.60 and 3.30 pC | met |
+| logic, logic_reset (failed checks, unknown outputs) | 0, 0 | 0, 0 | Icarus, sequencer around the model | met |
 | flow_setup, flow_hold (ns) | 0, 0 | 59.6, 0.144 | slow corner for setup, fast for hold, after extraction | met |
 | flow_route (router violations) | 0 | 0 | one run | met |
-| model, logic, logic_reset | | | | not built, open |
+
+Every planted fault was caught in run E: trim bits 1 and 2 swapped (`trim_step`), one quantum
+built 3 % small in the pump's schematic and layout script (`range_edge`, 11.1 fC against
+4.4 fC, while `model` stays at 0.24 %), and a sequencer that wraps past code 7 (`logic`) in the
+channel configuration, and a broken unit in the core (`lvs`) in the core configuration.
 
 The drawn core, run alone with `signoff run signoff/core.toml` on the same core sources, ends in
 SIGNOFF PASS: no DRC error, an LVS match, and `quanta` held on its extracted netlist at every
@@ -66,14 +73,26 @@ The project's own rows for the design review:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| full_scale_target (us) | 1.8 | 1.82 | fast_cold, worst phase | open |
+| range_edge (fC, model) | 4.4 | 0.65 | typ | met |
+| full_scale_target (us) | 1.8 | 1.76 | slow_cold, worst phase | met |
 | headroom (mV) | 30 | 31.0 | slow_hot | met |
 | open_loop_gain (dB) | 67 | 77.0 | slow_hot | met |
-| preset_offset (mV) | +-15 | 12.7 | fast_cold | met |
+| preset_offset (mV) | +-15 | 12.8 | fast_cold | met |
 | mismatch_preset (mV) | +-15 | 9.1 | typ, 10 samples | met |
-| preset_leak (fC) | +-2 | 1.21 | slow_cold | met |
-| overrange_empty_code, overrange_empty (fC), overrange_after (fC) | 0, 5, 35 | 0, 0.03, 0.25 | slow_cold and fast_cold | met |
+| preset_leak (fC) | +-2 | 1.15 | slow_cold | met |
+| overrange_empty_code, overrange_empty (fC), overrange_after (fC) | 0, 5, 35 | 0, 0.03, 0.09 | slow_cold and fast_cold | met |
 | out_low, out_high (V) | 0.35, 0.85 | 0.383, 0.832 | ff at 1.08 V and 60 C, ss at 1.32 V and -20 C | met |
+
+The documents name the run behind each figure:
+
+| run | what ran | sources |
+|---|---|---|
+| A | whole sign-off with `make test`, every block a schematic | commit b56fe42 |
+| B | whole `signoff run` of the channel, core drawn | commit 935fade |
+| C | `.ci/run` on a clean clone | commit 5fa3d2d |
+| D | `.ci/run` on a clean clone, before the fold sink was raised | commit 2be3311 |
+| E | `.ci/run` on a clean clone, the figures above | commit 3d6bcb9 |
+| X | the crossed corners, once outside CI | commit 97f9cac |
 
 The crossed corners, run once outside CI, are in `doc/notes.rst`. Every row holds there except
 the preamplifier's headroom at 1.08 V and 60 C with fast NMOS, which stays listed.
@@ -98,12 +117,10 @@ model's transfer from 0 to 3.6 pC in `doc/records/transfer.csv` with the paramet
 `scripts/records.py` writes the linearity and noise records from the run folders of a whole
 sign-off run.
 
-The channel's sign-off took 201 CPU minutes in run B, of which the function bench is 59, the
-trim search 62 and linearity 33, and the planted trim fault about 8 more. The core adds about 9.
-`scripts/bench_times.py` prints the time of every bench at the end of each configuration.
-`.ci/run` on a clean clone of commit 5fa3d2d with an empty HOME (run C, 8 cores) took 1789 s,
-ended SIGNOFF OPEN on the channel with only the rows of `signoff/pending` failing and SIGNOFF
-PASS on the core, and gave the figures of run B again.
+The channel's benches took 193 CPU minutes in run E, of which the trim search is 60, the
+function bench 53 and linearity 30, and the planted faults about 14 more. The core adds about 7.
+`scripts/bench_times.py` prints the time of every bench at the end of each configuration, and
+`doc/budgets.rst` keeps the sum. `.ci/run` took 1850 s on 8 cores in run E.
 
 ## Tools
 

@@ -71,8 +71,9 @@ benches. In a multi-channel array vbase and vthr come from a shared threshold DA
 | Charge per slot, full code | 0 | | 3.5 | pC |
 | ADC input load | | 10 | | pF |
 
-Charges above 3.5 pC give code 7 with ovf set. `slot` must then stay low for at least 2 us so
-that the preset recovers from the over-range charge (20 pC was tested).
+A charge whose residual after seven quanta is still above the threshold (above about 3.55 pC)
+gives code 7 with ovf set. `slot` must stay low for at least 2 us, so that the preset recovers
+even from an over-range charge (20 pC was tested).
 
 ## Slot timing
 
@@ -98,13 +99,34 @@ the pump is running stops the pump at once, and the next slot starts clean.
 
 ## Results
 
-Every figure below comes from the channel's sign-off run @RUN@ on commit @COMMIT@, and names its
-source. "Schematic" means the bias, preamplifier, sampler and follower as SPICE subcircuits with
-estimated wire loads, with the drawn core simulated as its extracted netlist. "Extracted" is
-the core alone. "Model" is the real-number model with the parameters that its bench measured at
-typical.
+Every figure below comes from run E (`.ci/run` on a clean clone of commit 3d6bcb9, with `signoff
+run` on the channel and the core), and names its source. "Schematic" means the bias,
+preamplifier, sampler and follower as SPICE subcircuits with estimated wire loads, with the
+drawn core simulated as its extracted netlist. "Extracted" is the core alone. "Model" is the
+real-number model with the parameters that its bench measured at typical.
 
-@RESULTS@
+| Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| wrong codes, one charge in each range | 0 | 0 | 0 | 0 | 0 | schematic |
+| read-back error, code x 0.4375 pC + residual (fC) | 35 | 2.34 | 3.42 | 2.89 | 1.87 | schematic |
+| code for 3.5 pC | 7 | 7 | 7 | 7 | 7 | schematic |
+| settling of 3.5 pC to 1 % of 0.44 pC, worst phase (us) | 2.0 (target 1.8) | 1.75 | 1.76 | 1.76 | 1.75 | schematic |
+| residual nonlinearity, 0 to 0.44 pC (% of 0.44 pC) | 1.0 | 0.044 | 0.019 | 0.010 | 0.052 | schematic |
+| ENC, 15 pF, 4 us CDS window (e rms, estimate) | 500 | | 411 | | | schematic |
+| quantum against the mean of seven, 10 samples (%) | 1.0 | 0.33 | 0.33 | 0.33 | 0.33 | extracted |
+| threshold after trim against 0.49 pC, 16 samples (fC) | 12 | | 5.35 | 3.10 | | schematic |
+| trim step (fC) | 20 | 11.7 | 12.5 | 9.4 | 10.3 | schematic |
+| power (mW) | 1.2 | 1.196 | | | | schematic |
+| phase margin, smallest of four loops (deg) | 45 | 54.2 | 54.0 | 56.7 | 55.0 | schematic |
+| model against transistors, residual (% of its range) | 1.0 | 0.24 | | | | model and schematic |
+| step of the transfer at a range edge (fC) | 4.4 | 0.65 | | | | model |
+| pre after preset, against vbase (mV) | 15 | 9.0 | 5.9 | 5.7 | 12.8 | schematic |
+| out at s = 0 and 0.30 V, both ends of supply and temperature (V) | 0.35 to 0.85 | 0.438 to 0.779 | 0.492 to 0.832 | 0.492 to 0.832 | 0.383 to 0.724 | schematic |
+
+The sequencer's figures are in the verification table below. Not met: the plan's 400 ns
+settling of the follower (3.1 us at slow_hot today) and the preamplifier's 30 mV headroom at
+the crossed corners ff and sf with 1.08 V and 60 C. Both are listed with their attempts in the
+design notes.
 
 The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 60 C, resistors wcs), slow_cold
 (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs). MIM capacitors stay typical.
@@ -118,9 +140,13 @@ stays above 73 dB.
 ![transfer](transfer.png)
 
 The transfer of the model across the eight ranges, in steps of 2 fC from 0 to 3.6 pC, is
-recorded in `doc/records/transfer.csv` by `make transfer`. The read-back error stays within
-@TRANSFER_ERROR@ fC, and the largest nonlinearity of any range is @TRANSFER_LIN@ % of 0.44 pC.
-Each range edge moves the read-back by at most @EDGE@ fC, so the quanta join without a visible
+recorded in `doc/records/transfer.csv` by `make transfer` with the parameters that the model
+bench measured in run E. The read-back error stays within 0.65 fC, and the largest
+nonlinearity of any range is 0.059 % of 0.44 pC. Both are at 0.488 pC, a charge that reaches the
+threshold only through the leakage and so sends its first quantum late, which leaves
+its residual 0.23 fC less time to settle. The model's only curvature is the follower's, so it
+says nothing of the preamplifier's own nonlinearity, which the transistor benches measure.
+Each range edge moves the read-back by at most 0.65 fC, so the quanta join without a visible
 step.
 
 ### Residual nonlinearity
@@ -128,9 +154,8 @@ step.
 ![linearity](linearity.png)
 
 Twelve charges from 0 to 0.44 pC, read at `out` on transistors at each corner, against a line
-fitted to each corner's points. The deviation stays within @LIN_FC@ fC, which is @LIN@ % of
-0.44 pC against the specification's 1 % (and its 0.5 % stretch). The model's own ranges are
-more linear still (@TRANSFER_LIN@ %), because its only curvature is the follower's.
+fitted to each corner's points. The deviation stays within 0.23 fC, which is 0.052 % of
+0.44 pC against the specification's 1 % (and its 0.5 % stretch).
 
 ## Noise
 
@@ -140,7 +165,7 @@ The noise is an estimate, because ngspice has no periodic noise analysis and its
 silent in transient. The `.noise` spectrum of the channel in its integrating state is weighted
 by the CDS transfer 4 sin^2(pi f T) with T = 4 us and by the sampler's RC, and the kT/C of both
 samples, the leakage shot noise and the follower's noise at `out` are added in quadrature. The
-estimate at slow_hot is @ENC@ e rms, against 500 e rms.
+estimate at slow_hot is 411 e rms, against 500 e rms.
 
 The estimate leaves out:
 - the noise of the switches while they move, and the charge they inject, which the pedestal of a
@@ -151,16 +176,23 @@ The estimate leaves out:
 
 ## Power
 
-@POWER@ mW at typical and 1.2 V over one slot with three quanta, from every supply and
-reference. The preamplifier takes about 0.87 mA, the discriminator 20 uA, the follower 21 uA and
-the bias branches about 15 uA.
+1.196 mW at typical and 1.2 V over one slot with three quanta, from every supply and
+reference. The preamplifier takes about 0.88 mA of it, the discriminator about 20 uA, the
+follower 21 uA and the bias branches about 15 uA.
 
 ## Threshold trim
 
 The firing charge of each channel is trimmed to 0.49 pC with the three trim pins, using the test
-charge on `cal`. A falling ramp on `cal` injects Cinj x dV into `in` at a known rate, and the
-code read at tick 28 (or the time of the first quantum) shows whether the pump fired. The
-procedure in `tcl/trim.tcl` is the one to run on the tester:
+charge on `cal`. The search is `tcl/trim.tcl`. It asks for the firing charge of one trim code
+inside a bracket, and it is the same code on the tester and on the benches:
+
+- On the tester, the comparator is not a pin, so a firing charge is found by bisection on
+  falling steps of `cal` (Q = Cinj x step), one slot each, with code 1 or more meaning that the
+  pump fired. A 120 fC bracket takes seven slots to 1 fC.
+- On the benches, a slow ramp of test charge in one run gives the charge at which the
+  comparator output crosses half the supply.
+
+The search runs as follows:
 
 1. Hold the channel in slots as in normal operation and start each ramp at tick 9.
 2. At trim code 0 and trim code 7, ramp from 400 to 520 fC and from 460 to 580 fC at 0.05 fC/ns,
@@ -171,16 +203,22 @@ procedure in `tcl/trim.tcl` is the one to run on the tester:
    of 490 fC, walking on while both lie on one side.
 5. Keep the code whose firing charge is nearer to 490 fC.
 
-Each ramp is one slot, and a channel takes four to six slots. The trim step is about 11 fC at
-typical and @TRIM_STEP@ fC at worst, and codes 0 and 7 fire at about 457 and 534 fC at typical,
+A channel needs at least four firing charges. The trim step is about 11 fC at
+typical and 12.5 fC at worst, and codes 0 and 7 fire at about 457 and 534 fC at typical,
 so the range covers three sigma of the preamplifier's and comparator's offset.
+
+`make trim-record` runs the same procedure on the model over 300 mismatch samples, each a
+threshold offset drawn with a sigma of 3 mV (the discriminator's design bound, above the 1.8 fC
+spread of the firing charge over 16 transistor samples) from a fixed seed. The record is
+`doc/records/trim_model.csv`. With the parameters of run E, every one of the 300 searches ends
+on a code, and the largest error after trim is 5.3 fC.
 
 ## Offsets after trim
 
 The threshold offset is stated after trim. Over 16 mismatch samples at each of slow_cold and
-slow_hot, the trimmed firing charge lies within @TRIM@ fC of 0.49 pC, against 12 fC, and 0.49 pC
-lies between @TRIM_RANGE@ of the way from the firing charge of code 0 to that of code 7 (mean
-and 3 sigma). Before trim, the preset leaves `pre` @PRESET@ mV above vbase at worst and the
+slow_hot, the trimmed firing charge lies within 5.35 fC of 0.49 pC, against 12 fC, and 0.49 pC
+lies between 0.34 and 0.51 of the way from the firing charge of code 0 to that of code 7 (mean
+and 3 sigma). Before trim, the preset leaves `pre` 12.8 mV above vbase at worst and the
 mismatch spread of that offset is below 1 mV.
 
 ## Gain calibration
@@ -195,9 +233,9 @@ the mean on the extracted core.
 
 | What | How | Result |
 |---|---|---|
-| sequencer | self-checking testbench around the model, every range, 3.6 and 5 pC, late comparator edges, back-to-back slots, slot falling while pumping, rst_n in a slot | @LOGIC@ failures |
-| reset | Icarus, every input unknown or toggling during reset | @RESET@ unknown outputs |
-| sequencer flow | OpenROAD flow of the kit, slow and fast corners, 5 % derate, 5 MHz | setup slack @SETUP@ ns, hold slack @HOLD@ ns, @ROUTE@ router violations |
+| sequencer | self-checking testbench around the model, every range, 3.6 and 5 pC, late comparator edges, back-to-back slots, slot falling while pumping, rst_n in a slot | 0 failures |
+| reset | Icarus, every input unknown or toggling during reset | 0 unknown outputs |
+| sequencer flow | OpenROAD flow of the kit, slow and fast corners, 5 % derate, 5 MHz | setup slack 59.6 ns, hold slack 0.144 ns, 0 router violations |
 | core | DRC and LVS in sign-off, extraction by Magic | clean, matched |
 | planted faults | trim bits 1 and 2 swapped, one quantum 3 % small, a broken unit in the core, a sequencer that wraps past code 7 | all four caught |
 
