@@ -26,8 +26,10 @@ The circuits are hand-written SPICE subcircuits on the kit's devices, one block 
 `spice/`. The pump and the discriminator form the core, which `layout/core.tcl` draws with the
 kit's device generators in Magic, and every channel bench simulates the core's extracted
 netlist. The sequencer is synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through
-d_cosim with Icarus. Benches are plain ngspice decks in `benches/`, and the noise estimate, the
-trim search and the full-scale phase search are Tcl in `tcl/`.
+d_cosim with Icarus, checked by a self-checking testbench around a real-number model of the
+channel (`model/`, `tb/`) and taken through the kit's OpenROAD flow (`flow/`). Benches are plain
+ngspice decks in `benches/`, and the noise estimate, the trim search, the full-scale phase search
+and the model bench are Tcl in `tcl/`. The datasheet is `doc/datasheet.md`.
 
 ![core layout](doc/core_layout.png)
 
