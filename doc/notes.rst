@@ -426,6 +426,11 @@ points, its time constant and its rising slew. Failures met while it was built:
   threshold sweeps at 0.25 mV steps over 0.4 V. The sweeps now cover 0.65 to 0.95 V at 0.5 mV,
   which ngspice's interpolation resolves well below 1 fC, and the transistor channel runs
   three slots (dark, 1.60 pC and 3.30 pC).
+- The first block decks drove the supply, the references and ``pre`` from ideal sources and
+  biased the discriminator from an ideal 5 uA. They now take the board's source resistances and
+  decoupling, ``pre`` through 50 Ohm, and the discriminator's bias from the bias block, as in
+  the channel. The agreement moved from 0.24 % to 0.28 % at typ (``signoff sim`` of the model
+  bench on the change).
 
 Attempts on the follower's settling
 -----------------------------------

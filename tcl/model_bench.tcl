@@ -20,6 +20,35 @@ proc ::ludex::model_bench::head {title} {
     return [join [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \n]
 }
 
+# BLOCK BOARD
+# Supply and references of the block decks through the board's source resistances, and the
+# discriminator's bias from the bias block as in the channel.
+proc ::ludex::model_bench::board {} {
+    return {Vsupply vdd_board 0 {vdd}
+Rsupply vdd_board vdd 0.2
+Csupply vdd 0 100n
+Vph_src vph_board 0 2.0
+Rph vph_board vph 100
+Cph vph 0 10n
+Vpl_src vpl_board 0 0
+Rpl vpl_board vpl 100
+Cpl vpl 0 10n
+Vthr_src vthr_board 0 0.79
+Rthr vthr_board vthr 100
+Cthr vthr 0 10n
+Vbase_src vbase_board 0 0.30
+Rbase vbase_board vbase 100
+Cbase vbase 0 10n
+Ibias_sink ibias 0 10u
+xbias ibias bn_pre bp_pre bn_disc bp_fol vdd 0 bias
+Vtrim0_src trim0_board 0 {trim_code0*vdd}
+Rtrim0 trim0_board trim0 1k
+Vtrim1_src trim1_board 0 {trim_code1*vdd}
+Rtrim1 trim1_board trim1 1k
+Vtrim2_src trim2_board 0 {trim_code2*vdd}
+Rtrim2 trim2_board trim2 1k}
+}
+
 proc ::ludex::model_bench::simulate {name text names} {
     global env
     set output [::ludex::spice::run $env(SIGNOFF_DIR) $name $text]
@@ -30,26 +59,17 @@ proc ::ludex::model_bench::simulate {name text names} {
 # Each quantum into a held node, integrated by the simulator on 1 pF so that v(charge) reads pC.
 proc ::ludex::model_bench::quanta {} {
     set text "[head {model: quanta}]
-xcore in pre vthr trim0 trim1 trim2 comp p0 p1 p2 p3 p4 p5 p6 vph vpl bn vdd 0 core
+.param trim_code0=0 trim_code1=0 trim_code2=1
+xcore in pre vthr trim0 trim1 trim2 comp p0 p1 p2 p3 p4 p5 p6 vph vpl bn_disc vdd 0 core
 ccomp comp 0 10f
 vhold hold 0 0.55
 vsense in hold 0
 fcharge 0 charge vsense 1
 ccharge charge 0 1p
 rcharge charge 0 1e12
-vdd vdd 0 {vdd}
-vph_source vph_board 0 2.0
-rph vph_board vph 100
-cph vph 0 100n
-vpl_source vpl_board 0 0
-rpl vpl_board vpl 100
-cpl vpl 0 100n
-vthr vthr 0 0.79
-vpre pre 0 0.30
-ibn vdd bn 5u
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 {vdd}
+Vpre_src pre_board 0 0.30
+Rpre pre_board pre 50
+[board]
 "
     for {set k 0} {$k < 7} {incr k} {
         set rise [expr {100e-9 + $k * 200e-9}]
@@ -78,19 +98,13 @@ vtrim2 trim2 0 {vdd}
 proc ::ludex::model_bench::discriminator_deck {title top control} {
     return "[head "model: $title"]
 .param trim_code0=0 trim_code1=0 trim_code2=1
-xcore in pre vthr trim0 trim1 trim2 comp p0 p0 p0 p0 p0 p0 p0 vph vpl bn vdd 0 core
+xcore in pre vthr trim0 trim1 trim2 comp p0 p0 p0 p0 p0 p0 p0 vph vpl bn_disc vdd 0 core
 ccomp comp 0 10f
 vhold in 0 0.55
-vdd vdd 0 {vdd}
-vph vph 0 2.0
-vpl vpl 0 0
-vp0 p0 0 0
-vthr vthr 0 0.79
-ibn vdd bn 5u
-vtrim0 trim0 0 {trim_code0*vdd}
-vtrim1 trim1 0 {trim_code1*vdd}
-vtrim2 trim2 0 {trim_code2*vdd}
-vpre pre 0 pulse(0.30 $top 100n 20n 20n 1u 2u)
+Rp0 p0 0 200
+vpre pre_board 0 pulse(0.30 $top 100n 20n 20n 1u 2u)
+Rpre pre_board pre 50
+[board]
 .control
 $control
 .endc
@@ -195,13 +209,11 @@ echo \"result pre_end \$&pre_end\"
 # while bypass is on gives the bypass time, one after the clamp opens the divider and the RC.
 proc ::ludex::model_bench::sampler {} {
     set text "[head {model: sampler}]
-xbias ibias bn_pre bp_pre bn_disc bp_fol vdd 0 bias
+.param trim_code0=0 trim_code1=0 trim_code2=1
 xsampler pre s vbase track park bypass clamp vdd 0 sampler
 xfollower s out bp_fol vdd 0 follower
-Ibias_sink ibias 0 10u
 Cadc out 0 10p
-vdd vdd 0 {vdd}
-vbase vbase 0 0.30
+[board]
 Vpre_src pre_drive 0 pwl(0 0.31 1.5u 0.31 1.501u 0.41 3u 0.41 3.001u 0.61)
 Rpre pre_drive pre 50
 Vpark_src park_drive 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
@@ -243,11 +255,10 @@ echo \"result s_hold \$&s_hold\"
 # large one for the rising slew into the output capacitor and the ADC.
 proc ::ludex::model_bench::follower {} {
     set text "[head {model: follower}]
-xbias ibias bn_pre bp_pre bn_disc bp_fol vdd 0 bias
+.param trim_code0=0 trim_code1=0 trim_code2=1
 xfollower s out bp_fol vdd 0 follower
-Ibias_sink ibias 0 10u
 Cadc out 0 10p
-vdd vdd 0 {vdd}
+[board]
 Vs_src s_drive 0 dc 0 pwl(0 0 1u 0 1.001u 0.02 5u 0.02 5.001u 0.3)
 Rs s_drive s 50
 .control

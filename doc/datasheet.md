@@ -39,7 +39,7 @@ units in a ring of dummies, beside the discriminator with an interdigitated inpu
 | in | analog in | 0.3 to 0.8 V DC | detector column, electrons arrive here |
 | out | analog out | 0.35 to 0.85 V | residual for the external ADC (10 pF load) |
 | cal | analog in | 0 to 1.2 V, falling step | test charge through Cinj = 0.5 pF, Q = Cinj x step |
-| pre | analog out | vbase to vbase + 0.55 V | preamplifier output, for probing only (60 fF load at most) |
+| pre | analog out | vbase to vbase + 0.55 V | preamplifier output, for probing only (the benches load it with a 60 fF wire estimate alone) |
 | vph | reference | 2.000 V | upper pump reference, quantum = 218.8 fF x (vph - vpl) |
 | vpl | reference | 0 V | lower pump reference |
 | vbase | reference | 0.30 V | preamplifier baseline after preset |
@@ -177,8 +177,9 @@ The estimate leaves out:
 ## Power
 
 1.196 mW at typical and 1.2 V over one slot with three quanta, from every supply and
-reference. The preamplifier takes about 0.88 mA of it, the discriminator about 20 uA, the
-follower 21 uA and the bias branches about 15 uA.
+reference (`power` bench, run E). By the design's branch currents, not by a measurement, the
+preamplifier takes about 0.88 mA of it, the discriminator about 20 uA, the follower 21 uA and
+the bias branches about 15 uA.
 
 ## Threshold trim
 
@@ -203,9 +204,10 @@ The search runs as follows:
    of 490 fC, walking on while both lie on one side.
 5. Keep the code whose firing charge is nearer to 490 fC.
 
-A channel needs at least four firing charges. The trim step is about 11 fC at
-typical and 12.5 fC at worst, and codes 0 and 7 fire at about 457 and 534 fC at typical,
-so the range covers three sigma of the preamplifier's and comparator's offset.
+A channel needs at least four firing charges. In run E the trim step is 11.7 fC at typical and
+12.5 fC at worst (slow_hot), and codes 0 and 7 fire at 456.6 and 534.1 fC at typical
+(`trim_dac` bench), so the range covers three sigma of the preamplifier's and comparator's
+offset.
 
 `make trim-record` runs the same procedure on the model over 300 mismatch samples, each a
 threshold offset drawn with a sigma of 3 mV (the discriminator's design bound, above the 1.8 fC
