@@ -44,7 +44,7 @@ benches hold it high for 6 us and low for 2 us and read ``out`` at tick 28.5.
 Power at typical
 ----------------
 
-``power`` bench, typ, one slot with three quanta: 1.196 mW against 1.2 mW (run E of the
+``power`` bench, typ, one slot with three quanta: 1.196 mW against 1.2 mW (run F of the
 README). The preamplifier takes 765 uA in its drain sink and 111 uA in its fold sink, M1 carries
 the difference less the 38 uA of the output branch, and the regulation 16 uA. The fold sink was
 raised from 100 uA to meet the full-scale design target (1.182 mW in run B). The follower runs
@@ -55,7 +55,7 @@ Noise at slow_hot
 
 ``noise`` bench, slow_hot, an estimate from ``.noise`` in the integrating state. The first
 column is the first landing (run A), the second the design of run B. With the fold sink at
-111 uA, run E gives 411.3 e in all (fold sink 105.5 e), and the other terms as in run B.
+111 uA, run F gives 411.3 e in all (fold sink 105.5 e), and the other terms as in run B.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ CPU time of a whole run
 -----------------------
 
 ``scripts/bench_times.py`` prints the time of every bench after each configuration, summed over
-its runs. Each ngspice run has one thread, so the time of a run is its CPU time. Run E is
+its runs. Each ngspice run has one thread, so the time of a run is its CPU time. Run F is
 ``.ci/run`` on a clean clone on 8 cores with nothing else running:
 
 .. list-table::
@@ -120,67 +120,68 @@ its runs. Each ngspice run has one thread, so the time of a run is its CPU time.
      - CPU (min)
    * - trim (four ramps a sample)
      - 32
-     - 59.9
+     - 56.0
    * - function (reltol 1e-4)
      - 4
-     - 53.3
+     - 43.8
    * - linearity
      - 4
-     - 30.2
+     - 26.6
    * - trim_dac
      - 4
-     - 8.6
-   * - quanta, extracted core
-     - 40
-     - 6.8
-   * - full_scale
-     - 4
-     - 6.3
+     - 9.7
    * - preset
      - 4
-     - 6.3
+     - 8.5
    * - overrange
      - 2
-     - 5.4
+     - 7.5
    * - model (block benches, three channel slots, model sweeps)
      - 1
-     - 4.4
+     - 6.1
+   * - quanta, extracted core
+     - 40
+     - 5.0
+   * - full_scale
+     - 4
+     - 4.9
    * - baseline
      - 14
-     - 3.5
+     - 4.3
    * - follower
      - 16
-     - 2.1
+     - 3.0
    * - flow (OpenROAD, one thread)
      - 1
-     - 1.9
+     - 2.3
    * - noise, power, preamp_op, stability
      - 8
-     - 4.7
+     - 4.5
    * - logic (Icarus)
      - 1
      - 0.1
    * - channel, all benches
      - 
-     - 193.4
+     - 182.0
    * - planted faults: trim_dac at every corner, model, logic
      - 6
-     - 12.9
+     - 13.8
    * - core: DRC, LVS, extraction and quanta on its own
      - 40
-     - about 7
+     - about 7.5
    * - whole run
      - 
-     - about 213
+     - about 203
 
-``.ci/run`` took 1850 s in run E. The function bench is the largest single run (14.6 minutes at
-fast_cold), so the wall time is set by the four function runs and the trim samples packed
-around them.
+``.ci/run`` took 1825 s in run F (1850 s and about 213 CPU minutes in run E, the same design).
+The function bench is the largest single run (11.7 minutes at fast_cold), so the wall time is
+set by the four function runs and the trim samples packed around them. The times are wall
+times of single-threaded runs, so they move by some percent from run to run.
 
 Full-scale timing
 -----------------
 
-``full_scale`` bench, run E, every corner: code 7 at the clock edge and at the worst phase,
+``full_scale`` bench, run F, every corner: code 7 at the clock edge and at the worst phase,
 whose crossing lands 5 ns after a falling edge. The worst phase settles to 1 % of 0.44 pC in
 1.75 to 1.76 us against 2.0 us and the design target of 1.8 us. The seventh quantum ends the
 pumping and opens the bypass on its own edge. The bypass then drags the sampler plate down with

@@ -180,7 +180,8 @@ slow_hot on commit f65b7c0, and 1.82 us at fast_cold in run B, against the desig
 
 The last 16 ns at fast_cold were the downward slew of ``pre`` after the seventh quantum, when
 the bypass tick drags the 40 pF plate down with it at the fold sink's current less the output
-branch's. We tried three things, each with ``signoff sim`` on the bench alone:
+branch's. We tried three things. The first dates from the sampler work above, and the other two
+changed the fold sink on commit 2be3311 and ran ``signoff sim`` on single benches:
 
 - Parking the plate at vdd, so that the bypass tick only sinks current, made the preset worse
   (126 mV off vbase at tick 2 and 15 fC moved in the preset bench at typ).
@@ -188,7 +189,7 @@ branch's. We tried three things, each with ``signoff sim`` on the bench alone:
   typ to 1.2007 mW, over the specification's 1.2 mW.
 - The fold sink at 111 uA (m = 29) settles in 1.749 us at fast_cold with 1.196 mW at typ. The
   headroom stays at 31.0 mV at slow_hot, the smallest phase margin at 54.0 degrees and the ENC
-  estimate at 411.3 e at slow_hot. This is the design now, and run E gives 1.75 to 1.76 us at
+  estimate at 411.3 e at slow_hot. This is the design now, and run F gives 1.75 to 1.76 us at
   the worst phase over the four corners.
 
 Wiring of the drawn core

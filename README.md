@@ -35,8 +35,8 @@ and the model bench are Tcl in `tcl/`. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 3d6bcb9 with an empty HOME, on
-2026-12-20 (run E), which ran `signoff run` whole on the channel configuration and on the core
+The figures below come from `.ci/run` on a clean clone of commit c6a369c with an empty HOME, on
+2026-12-21 (run F), which ran `signoff run` whole on the channel configuration and on the core
 configuration. Both ended in SIGNOFF PASS. The pump and the discriminator are the drawn core,
 extracted by Magic, and the other blocks are schematics with estimated wire loads. The noise
 figure is an estimate from `.noise`, as ngspice has no periodic noise analysis. The model's
@@ -56,14 +56,14 @@ figures come from the real-number model with parameters measured at typical in t
 | trim_step (fC) | 20 | 12.5 | slow_hot | met |
 | power (mW) | 1.2 | 1.196 | typ | met |
 | stability (deg, smallest of four loops) | 45 | 54.0 | slow_hot | met |
-| model (residual difference, % of its range) | 1 | 0.24 | typ, model against transistors on 0, 1.60 and 3.30 pC | met |
+| model (residual difference, % of its range) | 1 | 0.28 | typ, model against transistors on 0, 1.60 and 3.30 pC | met |
 | logic, logic_reset (failed checks, unknown outputs) | 0, 0 | 0, 0 | Icarus, sequencer around the model | met |
 | flow_setup, flow_hold (ns) | 0, 0 | 59.6, 0.144 | slow corner for setup, fast for hold, after extraction | met |
 | flow_route (router violations) | 0 | 0 | one run | met |
 
-Every planted fault was caught in run E: trim bits 1 and 2 swapped (`trim_step`), one quantum
+Every planted fault was caught in run F: trim bits 1 and 2 swapped (`trim_step`), one quantum
 built 3 % small in the pump's schematic and layout script (`range_edge`, 11.1 fC against
-4.4 fC, while `model` stays at 0.24 %), and a sequencer that wraps past code 7 (`logic`) in the
+4.4 fC, while `model` stays at 0.28 %), and a sequencer that wraps past code 7 (`logic`) in the
 channel configuration, and a broken unit in the core (`lvs`) in the core configuration.
 
 The drawn core, run alone with `signoff run signoff/core.toml` on the same core sources, ends in
@@ -75,7 +75,7 @@ The project's own rows for the design review:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| range_edge (fC, model) | 4.4 | 0.65 | typ | met |
+| range_edge (fC, model) | 4.4 | 0.67 | typ | met |
 | full_scale_target (us) | 1.8 | 1.76 | slow_cold, worst phase | met |
 | headroom (mV) | 30 | 31.0 | slow_hot | met |
 | open_loop_gain (dB) | 67 | 77.0 | slow_hot | met |
@@ -93,7 +93,8 @@ The documents name the run behind each figure:
 | B | whole `signoff run` of the channel, core drawn | commit 935fade |
 | C | `.ci/run` on a clean clone | commit 5fa3d2d |
 | D | `.ci/run` on a clean clone, before the fold sink was raised | commit 2be3311 |
-| E | `.ci/run` on a clean clone, the figures above | commit 3d6bcb9 |
+| E | `.ci/run` on a clean clone, before the model's block decks took the board's sources | commit 3d6bcb9 |
+| F | `.ci/run` on a clean clone, the figures above | commit c6a369c |
 | X | the crossed corners, once outside CI | commit 97f9cac |
 
 The crossed corners, run once outside CI, are in `doc/notes.rst`. Every row holds there except
@@ -119,10 +120,10 @@ model's transfer from 0 to 3.6 pC in `doc/records/transfer.csv` with the paramet
 `scripts/records.py` writes the linearity and noise records from the run folders of a whole
 sign-off run.
 
-The channel's benches took 193 CPU minutes in run E, of which the trim search is 60, the
-function bench 53 and linearity 30, and the planted faults about 14 more. The core adds about 7.
+The channel's benches took 182 CPU minutes in run F, of which the trim search is 56, the
+function bench 44 and linearity 27, and the planted faults about 14 more. The core adds about 7.
 `scripts/bench_times.py` prints the time of every bench at the end of each configuration, and
-`doc/budgets.rst` keeps the sum. `.ci/run` took 1850 s on 8 cores in run E.
+`doc/budgets.rst` keeps the sum. `.ci/run` took 1825 s on 8 cores in run F (1850 s in run E).
 
 ## Tools
 

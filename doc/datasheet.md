@@ -99,7 +99,7 @@ the pump is running stops the pump at once, and the next slot starts clean.
 
 ## Results
 
-Every figure below comes from run E (`.ci/run` on a clean clone of commit 3d6bcb9, with `signoff
+Every figure below comes from run F (`.ci/run` on a clean clone of commit c6a369c, with `signoff
 run` on the channel and the core), and names its source. "Schematic" means the bias,
 preamplifier, sampler and follower as SPICE subcircuits with estimated wire loads, with the
 drawn core simulated as its extracted netlist. "Extracted" is the core alone. "Model" is the
@@ -118,8 +118,8 @@ real-number model with the parameters that its bench measured at typical.
 | trim step (fC) | 20 | 11.7 | 12.5 | 9.4 | 10.3 | schematic |
 | power (mW) | 1.2 | 1.196 | | | | schematic |
 | phase margin, smallest of four loops (deg) | 45 | 54.2 | 54.0 | 56.7 | 55.0 | schematic |
-| model against transistors, residual (% of its range) | 1.0 | 0.24 | | | | model and schematic |
-| step of the transfer at a range edge (fC) | 4.4 | 0.65 | | | | model |
+| model against transistors, residual (% of its range) | 1.0 | 0.28 | | | | model and schematic |
+| step of the transfer at a range edge (fC) | 4.4 | 0.67 | | | | model |
 | pre after preset, against vbase (mV) | 15 | 9.0 | 5.9 | 5.7 | 12.8 | schematic |
 | out at s = 0 and 0.30 V, both ends of supply and temperature (V) | 0.35 to 0.85 | 0.438 to 0.779 | 0.492 to 0.832 | 0.492 to 0.832 | 0.383 to 0.724 | schematic |
 
@@ -141,12 +141,12 @@ stays above 73 dB.
 
 The transfer of the model across the eight ranges, in steps of 2 fC from 0 to 3.6 pC, is
 recorded in `doc/records/transfer.csv` by `make transfer` with the parameters that the model
-bench measured in run E. The read-back error stays within 0.65 fC, and the largest
+bench measured in run F. The read-back error stays within 0.61 fC, and the largest
 nonlinearity of any range is 0.059 % of 0.44 pC. Both are at 0.488 pC, a charge that reaches the
-threshold only through the leakage and so sends its first quantum late, which leaves
-its residual 0.23 fC less time to settle. The model's only curvature is the follower's, so it
+threshold only through the leakage and so sends its first quantum late. Its residual has less
+time to settle and reads 0.23 fC above those of its neighbours. The model's only curvature is the follower's, so it
 says nothing of the preamplifier's own nonlinearity, which the transistor benches measure.
-Each range edge moves the read-back by at most 0.65 fC, so the quanta join without a visible
+Each range edge moves the read-back by at most 0.67 fC, so the quanta join without a visible
 step.
 
 ### Residual nonlinearity
@@ -177,7 +177,7 @@ The estimate leaves out:
 ## Power
 
 1.196 mW at typical and 1.2 V over one slot with three quanta, from every supply and
-reference (`power` bench, run E). By the design's branch currents, not by a measurement, the
+reference (`power` bench, run F). By the design's branch currents, not by a measurement, the
 preamplifier takes about 0.88 mA of it, the discriminator about 20 uA, the follower 21 uA and
 the bias branches about 15 uA.
 
@@ -204,7 +204,7 @@ The search runs as follows:
    of 490 fC, walking on while both lie on one side.
 5. Keep the code whose firing charge is nearer to 490 fC.
 
-A channel needs at least four firing charges. In run E the trim step is 11.7 fC at typical and
+A channel needs at least four firing charges. In run F the trim step is 11.7 fC at typical and
 12.5 fC at worst (slow_hot), and codes 0 and 7 fire at 456.6 and 534.1 fC at typical
 (`trim_dac` bench), so the range covers three sigma of the preamplifier's and comparator's
 offset.
@@ -212,8 +212,8 @@ offset.
 `make trim-record` runs the same procedure on the model over 300 mismatch samples, each a
 threshold offset drawn with a sigma of 3 mV (the discriminator's design bound, above the 1.8 fC
 spread of the firing charge over 16 transistor samples) from a fixed seed. The record is
-`doc/records/trim_model.csv`. With the parameters of run E, every one of the 300 searches ends
-on a code, and the largest error after trim is 5.3 fC.
+`doc/records/trim_model.csv`. With the parameters of run F, every one of the 300 searches ends
+on a code, and the largest error after trim is 5.35 fC.
 
 ## Offsets after trim
 
