@@ -6,7 +6,7 @@ CORNER   ?= typ
 BUILD    := build
 RTL      := rtl/sequencer_cosim.sv rtl/sequencer.sv
 VVP      := $(BUILD)/rtl/sequencer.vvp
-GDS      := $(BUILD)/layout/core.gds
+BLOCKS   := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 PARAMS   := model/params_typ.svh
@@ -32,17 +32,19 @@ logic:
 	bash tb/run.sh
 
 # LAYOUT
-# Always redrawn, because it takes seconds and a planted fault edits the script in place.
+# Always redrawn, because it takes seconds and a planted fault edits a script in place.
 # Magic reads stdin from /dev/null so that an error in the script ends the run.
-layout:
+layout: $(addprefix layout-,$(BLOCKS))
+
+layout-%:
 	@mkdir -p $(BUILD)/layout
-	rm -f $(GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
-	    < /dev/null > $(BUILD)/layout/magic.log 2>&1
-	@test -s $(GDS) || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	rm -f $(BUILD)/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	    < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@test -s $(BUILD)/layout/$*.gds || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/core.gds doc/core_layout.png
 
 # MODEL RECORDS
 # The transfer runs the model with the parameters of one model bench run, kept in PARAMS.
@@ -63,12 +65,12 @@ flow: setup
 	bash flow/run.sh
 
 # BENCHES
-function: setup rtl
+function: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 	@grep -E '^(slot|gain_v_per_pc|code_errors|residual_error_fc)' \
 	    $(BUILD)/signoff/channel.sim.function/spec/function/$(CORNER)/run.log
 
-bench: setup rtl
+bench: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
