@@ -29,6 +29,7 @@ module sequencer #(
   logic [TICK_BITS-1:0] tick;
   logic                 comp_sampled;
   logic                 pumping;
+  logic                 resting;             // bypass tick after a burst
   logic                 done;
 
   // COMPARATOR SAMPLE
@@ -51,9 +52,10 @@ module sequencer #(
   assign active_next = slot;
   assign tick_next   = !slot || start ? '0 : (tick == TICK_MAX ? tick : tick + 1'b1);
 
-  // The first quantum may only leave inside the window. A late crossing would change the code
-  // after the first CDS sample has been committed to a different residual.
-  assign armed = active && !done && !pumping
+  // A burst may only start inside the window. A late crossing would change the code after the
+  // first CDS sample has been committed to a different residual. After each burst the pump
+  // waits out the bypass tick and is then armed again, so that charge still arriving is pumped.
+  assign armed = active && !done && !pumping && !resting
               && tick >= TICK_BITS'(TICK_SAMPLE) && tick < TICK_BITS'(TICK_LAST_FIRE);
   assign fire  = active && !done && (armed || pumping) && comp_sampled && code != 3'd7;
   assign last  = fire && code == 3'd6;
@@ -69,6 +71,7 @@ module sequencer #(
       pump    <= 7'd0;
       ovf     <= 1'b0;
       pumping <= 1'b0;
+      resting <= 1'b0;
       done    <= 1'b0;
     end else begin
       active <= active_next;
@@ -76,6 +79,7 @@ module sequencer #(
       if (!slot || start) begin
         pump    <= 7'd0;
         pumping <= 1'b0;
+        resting <= 1'b0;
         done    <= 1'b0;
         if (start) begin
           code <= 3'd0;
@@ -84,6 +88,7 @@ module sequencer #(
       end else begin
         // The seventh quantum ends the pumping on its own edge, so the bypass tick starts
         // there rather than one edge later.
+        resting <= 1'b0;
         if (fire) begin
           code    <= code + 3'd1;
           pump    <= {pump[5:0], 1'b1};
@@ -91,12 +96,15 @@ module sequencer #(
           done    <= last;
         end else if (stop) begin
           pumping <= 1'b0;
-          done    <= 1'b1;
+          resting <= 1'b1;
         end else if (window_closed) begin
           done <= 1'b1;
         end
+
+        // Any charge still above threshold at the second sample is flagged, whatever the
+        // code, so that a residual out of range is never silent.
         if (tick == TICK_BITS'(TICK_HOLD - 1))
-          ovf <= code == 3'd7 && comp_sampled;
+          ovf <= comp_sampled;
       end
     end
 

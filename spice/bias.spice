@@ -4,7 +4,7 @@
 * MASTER
 XMm1  ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1            ; 10 uA master diode, half
 XMm2  ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1            ; 10 uA master diode, half
-XCm   vdd ibias cap_cmim w=40u l=40u                             ; 2.4 pF, filters the pin's noise
+XCm   vdd ibias cap_cmim w=28.3u l=28.3u m=2                    ; 2.4 pF, filters the pin's noise, two units of the largest drawn cap_cmim
 
 * PMOS COPIES
 XMp1  bn_pre ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1           ; 5 uA to the preamp's NMOS diode
@@ -16,12 +16,4 @@ XMn0  nref nref vss vss sg13_lv_nmos w=2u l=2u ng=1              ; 5 uA NMOS dio
 XMn1  bp_pre nref vss vss sg13_lv_nmos w=2u l=2u ng=1            ; 5 uA from the preamp's PMOS diode
 XMn2  bp_fol nref vss vss sg13_lv_nmos w=2u l=16u ng=1           ; 1 uA from the follower's PMOS diode, long for a low current
 
-* WIRE LOADS
-Cw_ibias  ibias vss 30f
-Cw_nref   nref vss 10f
-Cw_bn_pre bn_pre vss 40f
-Cw_bp_pre bp_pre vss 40f
-Cw_bn_disc bn_disc vss 40f
-Cw_bp_fol bp_fol vss 40f
-Cb_m      ibias vss 13f                                          ; XCm bottom plate over substrate
 .ends bias

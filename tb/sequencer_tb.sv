@@ -103,6 +103,7 @@ module sequencer_tb;
   // EDGE MONITOR
   int         quanta;                      // pump count after the last edge
   bit         added;                       // the last edge sent a quantum
+  bit         stopped;                     // the last edge ended a burst
   logic [2:0] code_held;
   logic       ovf_held;
 
@@ -126,6 +127,7 @@ module sequencer_tb;
       check_reset_values("edge in reset");
       quanta = 0;
       added = 0;
+      stopped = 0;
       code_held = 3'd0;
       ovf_held = 1'b0;
 
@@ -139,6 +141,7 @@ module sequencer_tb;
                       ovf_held));
       quanta = 0;
       added = 0;
+      stopped = 0;
 
     end else begin
       tick = tick < 0 ? 0 : tick + 1;
@@ -147,7 +150,9 @@ module sequencer_tb;
 
       // Pump steps
       step = tick == 0 ? 0 : count - quanta;
-      open = (quanta == 0 && tick >= TICK_FIRST && tick <= TICK_LAST_FIRE) || (added && quanta < 7);
+      // A burst goes on while comp stays high. A new one may start inside the window, but not
+      // on the bypass edge right after a burst.
+      open = quanta < 7 && (added || (tick >= TICK_FIRST && tick <= TICK_LAST_FIRE && !stopped));
       if (tick == 0)
         check(count == 0, $sformatf("pump %b at the start of the slot, expected cleared", pump));
       else if (step == 1) begin
@@ -166,7 +171,7 @@ module sequencer_tb;
       if (tick < TICK_HOLD)
         check(ovf === 1'b0, $sformatf("ovf %b before the second sample", ovf));
       else if (tick == TICK_HOLD)
-        check(ovf === (count == 7 && comp_seen === 1'b1),
+        check(ovf === (comp_seen === 1'b1),
               $sformatf("ovf %b at the second sample with %0d quanta and comp %b", ovf, count,
                         comp_seen));
       else
@@ -183,6 +188,7 @@ module sequencer_tb;
       check({reset, park, track, bypass, clamp} === phases_want,
             $sformatf("reset/park/track/bypass/clamp %s, expected %b", phases(), phases_want));
 
+      stopped = step == 0 && added && quanta < 7;
       quanta = count;
       added = step == 1;
       code_held = code;
@@ -197,14 +203,15 @@ module sequencer_tb;
     check_reset_values("1 ns after rst_n fell");
     quanta = 0;
     added = 0;
+    stopped = 0;
     code_held = 3'd0;
     ovf_held = 1'b0;
   end
 
   // EXPECTED RESULT
   // From the charge alone: the loop takes quanta off while the charge left on Cf is above the
-  // firing charge of the trim code, at most seven, and ovf is set when seven have gone and the
-  // charge left is still above it at the second sample. Leakage is counted up to that sample.
+  // firing charge of the trim code, at most seven, and ovf is set when the charge left is still
+  // above it at the second sample. Leakage is counted up to that sample.
   real firing_pc;
 
   task automatic predict(input real charge_pc, output int code_want, output bit ovf_want,
@@ -216,7 +223,7 @@ module sequencer_tb;
       left_pc -= u_channel.quantum[code_want];
       code_want++;
     end
-    ovf_want = code_want == 7 && left_pc > firing_pc;
+    ovf_want = left_pc > firing_pc;
   endtask
 
   // SLOT DRIVER
@@ -261,6 +268,24 @@ module sequencer_tb;
     u_channel.inject(charge_pc);
   endtask
 
+  // Constant current from the sensor, as steps of 5 ns
+  task automatic deliver(input real tick_number, input real charge_pc, input real duration_ns);
+    int steps = int'(duration_ns / 5.0);
+    wait_until(tick_time(tick_number));
+    repeat (steps) begin
+      u_channel.inject(charge_pc / steps);
+      #5.0;
+    end
+  endtask
+
+  task automatic slow_slot(input real charge_pc, input real duration_ns, input int code_want,
+                           input bit ovf_want);
+    open_slot();
+    deliver(TICK_FIRST, charge_pc, duration_ns);
+    read_result(code_want, ovf_want);
+    close_slot(SLOT_HIGH_NS);
+  endtask
+
   task automatic read_result(input int code_want, input bit ovf_want);
     wait_until(tick_time(TICK_READ) + 2 * CHECK_NS);
     check(code === 3'(code_want), $sformatf("code %b at the read, expected %0d", code, code_want));
@@ -286,8 +311,10 @@ module sequencer_tb;
   endtask
 
   // Late comparator edge
-  // The edge is made by injecting late_pc at late_tick, so comp is still the model's own.
-  task automatic late_slot(input real charge_pc, input real late_pc, input real late_tick);
+  // The edge is made by injecting late_pc at late_tick, so comp is still the model's own. A late
+  // charge that is above threshold at the falling edge before the second sample sets ovf.
+  task automatic late_slot(input real charge_pc, input real late_pc, input real late_tick,
+                           input bit late_ovf);
     int  code_want;
     bit  ovf_want;
     real left_pc;
@@ -296,7 +323,7 @@ module sequencer_tb;
     open_slot();
     if (charge_pc > 0.0) inject_at(TICK_FIRST, charge_pc);
     inject_at(late_tick, late_pc);
-    read_result(code_want, ovf_want);
+    read_result(code_want, ovf_want || late_ovf);
     check(comp_rose > tick_time(late_tick) && comp === 1'b1,
           $sformatf("case set-up: comp did not rise after tick %.1f (last rise %0.1f ns)",
                     late_tick, comp_rose));
@@ -314,6 +341,7 @@ module sequencer_tb;
     bit  ovf_want;
     real left_pc;
     real charges [$];
+    real durations [$];
 
     #50 rst_n = 1'b0;
     #101 rst_n = 1'b1;
@@ -355,14 +383,34 @@ module sequencer_tb;
 
     // Crossings after tick 17 must not pump
     case_begin("late_first_quantum");
-    late_slot(0.0, 1.2, TICK_LAST_FIRE + LATE_PHASE);
-    late_slot(0.0, 3.6, 22.0);
+    late_slot(0.0, 1.2, TICK_LAST_FIRE + LATE_PHASE, 1'b1);
+    late_slot(0.0, 3.6, 22.0, 1'b1);
     case_end();
 
     // Crossings after the second sample must change nothing
     case_begin("after_second_sample");
-    late_slot(1.2, 2.0, TICK_HOLD + LATE_PHASE);
-    late_slot(3.5, 1.0, TICK_HOLD + LATE_PHASE);
+    late_slot(1.2, 2.0, TICK_HOLD + LATE_PHASE, 1'b0);
+    late_slot(3.5, 1.0, TICK_HOLD + LATE_PHASE, 1'b0);
+    case_end();
+
+    // Charge delivered slower than one quantum a period
+    // Each burst ends with comp low, and the charge still arriving must start a new one. The
+    // last slot is still receiving charge after tick 17, so its residual is flagged.
+    case_begin("slow_charge");
+    charges = '{1.2, 2.05, 3.2};
+    durations = '{1500.0, 900.0, 300.0};
+    foreach (charges[i]) begin
+      predict(charges[i], code_want, ovf_want, left_pc);
+      slow_slot(charges[i], durations[i], code_want, ovf_want);
+    end
+    slow_slot(1.2, 2400.0, 1, 1'b1);
+    case_end();
+
+    // Comparator rising between the falling edge and the second sample
+    // ovf takes the comparator as sampled on the falling edge, so this edge must not set it.
+    case_begin("ovf_sampled");
+    late_slot(LOW_PC, 0.3, TICK_HOLD - 0.4, 1'b0);
+    late_slot(LOW_PC + 2 * QUANTUM_PC, 0.3, TICK_HOLD - 0.4, 1'b0);
     case_end();
 
     // Back-to-back slots, 2 us reset, large and small charges in turn

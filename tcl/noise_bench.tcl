@@ -10,7 +10,7 @@ namespace eval ::ludex::noise_bench {
     variable period 4.0e-6      ;# CDS window, tick 8 to tick 28
     variable clamp_after 0.8e-6 ;# clamp stays on four ticks after bypass opens
     variable leakage 100e-12
-    variable bias_m1 850e-6
+    variable bias_m1 800e-6
     variable vbase 0.30
     variable f_stop 100e6
     variable f_readout 1e3      ;# dark frames renew the pedestal at least every millisecond
