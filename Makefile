@@ -7,15 +7,16 @@ BUILD    := build
 RTL      := rtl/sequencer_cosim.sv rtl/sequencer.sv
 VVP      := $(BUILD)/rtl/sequencer.vvp
 BLOCKS   := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+MERGED   := preamp sampler follower bias
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 PARAMS   := model/params_typ.svh
 RECORDS  := doc/records
 PLOT_LIB := $(BUILD)/python
 
-.PHONY: all setup rtl layout layout-png logic flow transfer trim-record plots function bench tcl-test signoff test clean
+.PHONY: all setup rtl layout merged layout-png logic flow transfer trim-record plots function bench tcl-test signoff test clean
 
-all: rtl layout
+all: rtl merged
 
 # TOOLS
 setup:
@@ -43,6 +44,18 @@ layout-%:
 	    < /dev/null > $(BUILD)/layout/$*.log 2>&1
 	@test -s $(BUILD)/layout/$*.gds || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
+# EXTRACTED NETLISTS
+# The channel's benches simulate each drawn block from Magic's extraction with its fingers
+# merged back into the schematic's devices, which keeps every extracted capacitor at a fraction
+# of the CPU time. A fault that moves a layout must run this target too.
+merged: $(addprefix merged-,$(MERGED))
+
+merged-%: layout-%
+	@mkdir -p $(BUILD)/merged
+	rm -f $(BUILD)/extracted/$*.spice $(BUILD)/merged/$*.spice
+	$(SIGNOFF) extract signoff/$*.toml $*
+	tclsh tcl/merge.tcl spice/$*.spice $(BUILD)/extracted/$*.spice $(BUILD)/merged/$*.spice
+
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/core.gds doc/core_layout.png
 
@@ -65,19 +78,19 @@ flow: setup
 	bash flow/run.sh
 
 # BENCHES
-function: setup rtl layout
+function: setup rtl merged
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 	@grep -E '^(slot|gain_v_per_pc|code_errors|residual_error_fc)' \
 	    $(BUILD)/signoff/channel.sim.function/spec/function/$(CORNER)/run.log
 
-bench: setup rtl layout
+bench: setup rtl merged
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
 tcl-test: setup
 	tclsh tests/all.tcl
 
-signoff: setup rtl layout
+signoff: setup rtl merged
 	bash scripts/signoff_all.sh
 
 test: tcl-test signoff

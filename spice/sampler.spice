@@ -18,13 +18,8 @@ XMkp  r track_b plate vdd sg13_lv_pmos w=12u l=0.13u ng=2        ; carries the t
 XMpk  plate park vbase vss sg13_lv_nmos w=2u l=0.13u ng=1       ; plate near vbase, NMOS alone is enough
 
 * DIVIDER AND CLAMP
-XCc   s plate cap_cmim w=163u l=163u                            ; 40 pF, kT/C of the first sample
-XCg   s vss cap_cmim w=163u l=163u                              ; 40 pF, halves the residual for the follower
+XCc   s plate cap_cmim w=28.8u l=28.8u m=32                     ; 40 pF, kT/C of the first sample; 32 units interleaved with XCg's, so the divider holds 0.5 under a gradient
+XCg   s vss cap_cmim w=28.8u l=28.8u m=32                       ; 40 pF, halves the residual for the follower; units as XCc
 XMcl  s clamp vss vss sg13_lv_nmos w=4u l=0.13u ng=1            ; 150 ns into 80 pF, 3 fC of injection
 
-* WIRE LOADS
-Cw_r      r vss 15f
-Cw_plate  plate vss 20f
-Cw_s      s vss 20f
-Cb_plate  plate vss 213f                                        ; Cc bottom plate over substrate
 .ends sampler

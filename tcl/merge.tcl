@@ -78,17 +78,38 @@ proc ::ludex::merge::is_mos {model} {
     regexp {^sg13_(lv|hv)_(n|p)mos$} $model
 }
 
-# Drain and source are interchangeable, so a transistor is keyed by its sorted pair.
-proc ::ludex::merge::key {model nets l} {
+# Drain and source are interchangeable, so a transistor is keyed by its sorted pair. A MIM
+# capacitor is keyed by its plates, top first.
+proc ::ludex::merge::key {model nets params} {
+    if {$model eq "cap_cmim"} {
+        if {[llength $nets] != 2} {error "cap_cmim on [llength $nets] nets"}
+        return [list $model {*}$nets]
+    }
+    if {[llength $nets] != 4} {error "$model on [llength $nets] nets"}
     lassign $nets drain gate source bulk
     set pair [lsort [list $drain $source]]
-    return [list $model [format %.4g $l] $gate $bulk {*}$pair]
+    return [list $model [format %.4g [value [dict get $params l]]] $gate $bulk {*}$pair]
+}
+
+# Width of a transistor or area of a capacitor, summed over its units
+proc ::ludex::merge::size {model params} {
+    set m [expr {[dict exists $params m] ? [value [dict get $params m]] : 1}]
+    set w [value [dict get $params w]]
+    if {$model eq "cap_cmim"} {
+        set w [expr {$w * [value [dict get $params l]] * 1e6}]
+    }
+    return [expr {$w * $m}]
+}
+
+proc ::ludex::merge::merged {model} {
+    expr {[is_mos $model] || $model eq "cap_cmim"}
 }
 
 # MERGE
 # Transistors of the extraction are summed by model, length and nets, and each group must hold
-# the schematic's width of that group within 1 %. A group with no schematic device is allowed
-# only as a dummy, whose drain, source and gate are shorted to its bulk.
+# the schematic's width of that group within 1 %, as MIM capacitors must hold its area (in
+# um2, printed as um). A group with no schematic device is allowed only as a dummy, whose
+# terminals are all on one net. Resistors and extracted capacitances are kept as drawn.
 proc ::ludex::merge::merge {schematic_text extracted_text} {
     lassign [read_subckt $schematic_text] name ports schematic
     lassign [read_subckt $extracted_text] extracted_name extracted_ports extracted
@@ -99,13 +120,9 @@ proc ::ludex::merge::merge {schematic_text extracted_text} {
     set cards [dict create]
     foreach words $schematic {
         lassign [device $words] device nets model params
-        if {![is_mos $model]} continue
-        if {[llength $nets] != 4} {error "$device has [llength $nets] nets"}
-        set w [value [dict get $params w]]
-        set l [value [dict get $params l]]
-        set m [expr {[dict exists $params m] ? [value [dict get $params m]] : 1}]
-        set group [key $model $nets $l]
-        dict set wanted $group [expr {[sum $wanted $group] + $w * $m}]
+        if {![merged $model]} continue
+        set group [key $model $nets $params]
+        dict set wanted $group [expr {[sum $wanted $group] + [size $model $params]}]
         dict lappend cards $group [join $words]
     }
 
@@ -120,12 +137,11 @@ proc ::ludex::merge::merge {schematic_text extracted_text} {
             continue
         }
         lassign [device $words] device nets model params
-        if {![is_mos $model]} {
+        if {![merged $model]} {
             lappend kept [join $words]
             continue
         }
-        if {[llength $nets] != 4} {error "$device has [llength $nets] nets"}
-        set group [key $model $nets [value [dict get $params l]]]
+        set group [key $model $nets $params]
         if {![dict exists $wanted $group]} {
             if {[llength [lsort -unique $nets]] != 1} {
                 error "extracted $device ($model [join $nets]) is in no schematic device"
@@ -134,7 +150,7 @@ proc ::ludex::merge::merge {schematic_text extracted_text} {
             incr dummies
             continue
         }
-        dict set found $group [expr {[sum $found $group] + [value [dict get $params w]]}]
+        dict set found $group [expr {[sum $found $group] + [size $model $params]}]
         incr fingers
     }
 
@@ -186,5 +202,5 @@ if {[info exists argv0] && [file tail $argv0] eq "merge.tcl"} {
     set handle [open $output w]
     puts -nonewline $handle $text
     close $handle
-    puts "merge: $fingers extracted transistors into $groups schematic groups, $dummies dummies kept, $output"
+    puts "merge: $fingers extracted devices into $groups schematic groups, $dummies dummies kept, $output"
 }

@@ -16,10 +16,10 @@ proc cards {text} {
     lsort $names
 }
 
-test merge-units {fingers become the schematic's units, capacitors and dummies stay} -body {
+test merge-units {fingers and MIM units become the schematic's devices, capacitances and dummies stay} -body {
     lassign [merge_cases merge_schematic.spice merge_extracted.spice] text groups fingers dummies
     list $groups $fingers $dummies [cards $text]
-} -result {3 9 1 {C0 C1 X10 X11 X9 XMout XMref XMsink}}
+} -result {4 10 1 {C0 C1 X11 X9 XC XMout XMref XMsink}}
 
 test merge-sizes {merged devices keep the schematic's width, fingers and units} -body {
     lassign [merge_cases merge_schematic.spice merge_extracted.spice] text
@@ -40,6 +40,12 @@ test merge-missing-finger {a finger short of the schematic's width fails} -body 
 test merge-wrong-net {a transistor on nets of no schematic device fails} -body {
     merge_cases merge_schematic.spice merge_wrong_net.spice
 } -returnCodes error -match glob -result {extracted X8 *no schematic device}
+
+test merge-capacitor-area {a MIM unit short of the schematic's area fails} -body {
+    set extracted [string map {"X10 out vss cap_cmim w=10u l=10u" "X10 out vss cap_cmim w=9u l=10u"} \
+        [::ludex::merge::read_file [file join $::cases merge_extracted.spice]]]
+    ::ludex::merge::merge [::ludex::merge::read_file [file join $::cases merge_schematic.spice]] $extracted
+} -returnCodes error -match glob -result {cap_cmim out vss: drawn 90 um against 100 um*}
 
 test merge-garbled {a netlist with no subcircuit fails} -body {
     ::ludex::merge::merge "XM1 a b c d sg13_lv_nmos w=1u l=1u\n" "* nothing\n"
