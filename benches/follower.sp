@@ -1,5 +1,8 @@
 * Ludex follower range and settling: bias, sampler and follower into the ADC load
 
+.include spice/bias.spice
+.include spice/sampler.spice
+
 * SUPPLY AND BIAS PIN
 Vsupply vdd_board 0 {vdd}
 Rsupply vdd_board vdd 0.2
@@ -106,5 +109,29 @@ echo "bp_pre_v = $&vbp_pre"
 echo "bn_disc_v = $&vbn_disc"
 echo "bias_ua = $&i_bias_ua"
 echo "follower_ua = $&i_follower_ua"
+
+* LINEARITY
+* A second run climbs pre in steps of 0.1 V, so that s takes seven levels from 0 to 0.30 V.
+* Every level, the first too, is reached by an equal rising step from 0.05 V below, so the
+* follower's lag is the same offset at every level and the fit takes it out.
+alter @vpre_src[pwl] = [ 0 0.30 1.2u 0.30 1.201u 0.20 2.5u 0.20 2.501u 0.30 4.5u 0.30 4.501u 0.40 6.5u 0.40 6.501u 0.50 8.5u 0.50 8.501u 0.60 10.5u 0.60 10.501u 0.70 12.5u 0.70 12.501u 0.80 14.5u 0.80 14.501u 0.90 ]
+tran 10n 16.5u
+foreach level 0 1 2 3 4 5 6
+  let level_end = 4.45u + $level * 2u
+  let level_start = level_end - 0.1u
+  unlet s_$level out_$level
+  meas tran s_$level avg v(s) from=$&level_start to=$&level_end
+  meas tran out_$level avg v(out) from=$&level_start to=$&level_end
+end
+compose s_level values $&s_0 $&s_1 $&s_2 $&s_3 $&s_4 $&s_5 $&s_6
+compose out_level values $&out_0 $&out_1 $&out_2 $&out_3 $&out_4 $&out_5 $&out_6
+let s_mean = mean(s_level)
+let out_mean = mean(out_level)
+let slope = mean((s_level - s_mean) * (out_level - out_mean)) / mean((s_level - s_mean) * (s_level - s_mean))
+let deviation = out_level - out_mean - slope * (s_level - s_mean)
+let error_pct = 100 * vecmax(abs(deviation)) / abs(out_6 - out_0)
+echo "s_top_v = $&s_6"
+echo "follower_gain = $&slope"
+echo "error_pct = $&error_pct"
 .endc
 .end

@@ -12,7 +12,7 @@ XMr          bp bp vdd vdd sg13_hv_pmos w=10u l=4u ng=1             ; 1 uA diode
 XMkeep       bp_filt keep_gate bp vss sg13_lv_nmos w=0.15u l=15u ng=1 ; about 0.3 GOhm in weak inversion
 XMkeep_ref   keep_gate keep_gate bp vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMkeep, sets its gate
 XMkeep_bias  keep_gate bp vdd vdd sg13_hv_pmos w=0.5u l=12u ng=1     ; 20 nA
-XCbp         bp_filt vdd cap_cmim w=115u l=115u                      ; 20 pF, corner near 30 Hz
+XCbp         bp_filt vdd cap_cmim w=57.5u l=57.5u m=4                ; 20 pF, corner near 30 Hz; four units because one MIM may not exceed 5625 um2
 
 * CURRENT SOURCE
 XMs          out bp_filt vdd vdd sg13_hv_pmos w=10u l=4u ng=1 m=22    ; 20 uA, 22 units of XMr, keeps bp above 0.18 V at 1.08 V for xbias
@@ -22,11 +22,6 @@ XMf          vss s out out sg13_lv_pmos w=10u l=4u ng=1 m=12          ; own n-we
 
 * OUTPUT FILTER
 * The ADC samples the follower once, so its noise is limited only by the capacitance on out.
-XCo          out vss cap_cmim w=115u l=115u m=4                      ; 80 pF, set against the follower's settling
+XCo          out vss cap_cmim w=57.5u l=57.5u m=16                   ; 80 pF, set against the follower's settling; 57.5 um units for the same MIM area limit
 
-* WIRE LOADS
-Cw_out       out vss 50f
-Cw_bp_filt   bp_filt vss 5f
-Cw_keep_gate keep_gate vss 2f
-Cb_bp        vdd vss 106f                                            ; XCbp bottom plate over substrate
 .ends follower
