@@ -261,3 +261,97 @@ crossings that no bench used. Rows D1 to D13 keep those findings.
        bench with three channel slots and block benches of seconds.
      - CPU time of every bench printed by ``scripts/bench_times.py``, sum in
        ``doc/budgets.rst``.
+
+Review of the drawing and hole-collection plans
+-----------------------------------------------
+
+The third landing was run whole in a clean clone and tried on slowly delivered charge, held-out
+phases and back-to-back slots, and the plans for drawing the remaining blocks and for hole
+collection were reviewed by reading and calculation. Rows T1 to T6 and P1 to P5 keep those
+findings. P1 to P4 belong to the hole mode, which is not built yet, so their rows name the
+tests that the hole mode must bring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Charge arriving slower than one quantum a period was left on Cf once a burst ended,
+       the code came out a quantum low and ``ovf`` stayed low.
+     - major
+     - The pump is armed again after the bypass tick of each burst while the tick allows a
+       quantum, and ``ovf`` takes the sampled comparator at the second sample at any code.
+     - ``slow_charge`` bench (1.2 pC over 1.5 us, 2.05 pC over 0.9 us, 3.2 pC over 0.3 us) at
+       every corner, rows ``slow_charge_code``, ``slow_charge_ovf`` and
+       ``slow_charge_residual`` (35 fC). Logic case ``slow_charge``, which also holds a charge
+       still arriving after tick 17 to code 1 with ``ovf`` set.
+   * - T2
+     - 1.196 mW against 1.2 mW left no room for layout or for the second comparator.
+     - major
+     - Drain sink from 765 to 725 uA through its reference diode (XMdrain_ref 5.2 um).
+     - Row ``power_margin`` (1.17 mW at typ) on the ``power`` bench, with ``enc`` and
+       ``full_scale_target`` unchanged as rows.
+   * - T3
+     - The model's follower slew was the gate feedthrough, its CIN a design value, and no
+       compared charge left ``out`` slewing at the read.
+     - minor
+     - Slew fitted to the 30 % to 70 % time of a large step, CIN from the ratio of the moves
+       of ``in`` and ``pre`` under a test current, and three effects that the late charge showed
+       (pre pulled toward the plate while tracking, the follower's gate feedthrough, and the
+       share of ``out`` that reaches the held ``s``).
+     - Row ``model`` with a fourth charge, 0.40 pC at tick 23.5. Tcl tests ``slew-*``.
+   * - T4
+     - A sequencer that took ``ovf`` from ``comp`` instead of the falling-edge sample passed
+       the logic bench.
+     - minor
+     - A case where the comparator rises between the falling edge and the second sample.
+     - Logic case ``ovf_sampled``. Both this mutant and a sequencer without the T1 re-arm were
+       run against the bench once and failed it (6 checks each).
+   * - T5
+     - The preamplifier extracted finger by finger multiplies the CPU time of every channel
+       bench.
+     - major
+     - The channel's benches simulate each drawn block from Magic's extraction with its
+       fingers merged into the schematic's devices (``tcl/merge.tcl``, ``make merged``), with
+       every extracted capacitor kept. signoff matches that netlist against the schematic.
+     - ``pex`` of the channel configuration. Tcl tests ``merge-*``. The comparison with Magic's
+       own netlist is in the design notes.
+   * - T6
+     - ``make function`` in a fresh clone stopped because nothing built the core's layout.
+     - major
+     - ``function``, ``bench`` and ``signoff`` build the layout and the merged netlists first.
+     - ``make function`` in a fresh clone.
+   * - P1
+     - A polarity change at the start of a 2 us reset leaves the references short, and the
+       pump plates all flip at once.
+     - major
+     - A polarity change is a sequence with ``slot`` low for at least 7 us.
+     - Not built yet: the polarity-change bench of the hole mode.
+   * - P2
+     - A second comparator with its own bias breaks the power row, and an unbiased second
+       stage can float.
+     - major
+     - One steered 5 uA bias, the idle second stage parked at its off rail, room made by T2.
+     - Not built yet: ``power`` in both polarities in the hole mode.
+   * - P3
+     - Every main row repeated in hole mode adds about 140 CPU minutes.
+     - major
+     - CI runs the hole rows that depend on polarity at their binding corners, about 60 CPU
+       minutes. The rest is a make target with recorded results.
+     - Not built yet: the hole rows and their make target.
+   * - P4
+     - A combinational polarity makes ``pump`` unknown in the reset test.
+     - minor
+     - ``holes`` registered on a flop that ``rst_n`` clears, loaded only while ``slot`` is low.
+     - Not built yet: the reset test with the ``holes`` input.
+   * - P5
+     - The follower's bias copy was read as 0.625 uA.
+     - rejected
+     - None. The copy gives about 1 uA, as designed.
+     - ``bias`` bench of the drawn bias block, copy ``bp_fol`` at every corner over 10 mismatch
+       samples (row ``bias_copies``).

@@ -15,6 +15,7 @@ module ludex_channel #(
   parameter real VBASE_V        = 0.31,    // pre once the preset is released
   parameter real VREF_V         = 0.30,    // vbase reference, where park holds the plate
   parameter real LEAK_PA        = 100.0,   // detector leakage
+  parameter real LOAD_RATIO     = 0.0,     // closed-loop output resistance over R
 
   // PUMP
   parameter real Q0_PC = 0.4375,
@@ -42,13 +43,15 @@ module ludex_channel #(
   parameter real TAU_PARK_NS   = 10.0,
   parameter real DIVIDER       = 0.5,      // Cc / (Cc + Cg)
   parameter real S_PEDESTAL_V  = 0.0,      // s just after the clamp opens
+  parameter real HOLD_SHARE    = 0.0,      // move of held s for a move of out, through the follower's gate
 
   // FOLLOWER
   parameter real OUT0_V        = 0.45,     // out = OUT0 + OUT_GAIN s + OUT_CURVE s^2
   parameter real OUT_GAIN      = 0.95,
   parameter real OUT_CURVE     = 0.0,
-  parameter real TAU_OUT_NS    = 400.0,
+  parameter real TAU_OUT_NS    = 400.0,   // small steps
   parameter real SLEW_OUT_V_US = 0.22,     // rising edge, source current into the load
+  parameter real GATE_FEED     = 0.0,      // move of out for a fast move of s
 
   parameter real STEP_NS = 5.0       // time step of the node equations
 ) (
@@ -70,6 +73,9 @@ module ludex_channel #(
   real threshold [0:7];
   real charge;                             // signal charge held on Cf, electrons counted positive
   real plate_at_clamp;
+  real held_share;                         // charge shared onto s by out since the second sample
+  real s_last;
+  real out_last;
   logic [6:0] pump_last;
   logic above;
 
@@ -91,6 +97,9 @@ module ludex_channel #(
     pre = VBASE_V;
     plate = VREF_V;
     plate_at_clamp = VREF_V;
+    held_share = 0.0;
+    s_last = 0.0;
+    out_last = OUT0_V;
     s = 0.0;
     out = OUT0_V;
     pump_last = '0;
@@ -129,12 +138,15 @@ module ludex_channel #(
     pump_last = pump;
 
     // PREAMPLIFIER
+    // While the plate tracks through R, the current into Cc pulls pre toward the plate across
+    // the loop's output resistance.
     if (reset) begin
       charge = 0.0;
       pre = approach(pre, VBASE_V, alpha_pre);
     end else begin
       charge = charge + LEAK_PA * STEP_NS * 1.0e-9;
       target = VBASE_V + charge * gain();
+      if (track && !bypass && !park) target = (target + LOAD_RATIO * plate) / (1.0 + LOAD_RATIO);
       move = approach(pre, target, alpha_pre) - pre;
       move = limit(move, -SLEW_DOWN_V_US * STEP_NS * 1.0e-3, SLEW_UP_V_US * STEP_NS * 1.0e-3);
       pre = limit(pre + move, PRE_LOW_V, PRE_HIGH_V);
@@ -151,17 +163,31 @@ module ludex_channel #(
     else if (track)
       plate = approach(plate, pre, clamp ? alpha_clamped : alpha_track);
 
+    // With track open, s is held on Cg alone, so out still rising pulls it up through the
+    // follower's gate capacitance.
     if (clamp) begin
       plate_at_clamp = plate;
+      held_share = 0.0;
       s = 0.0;
     end else begin
-      s = S_PEDESTAL_V + DIVIDER * (plate - plate_at_clamp);
+      if (!track) held_share = held_share + HOLD_SHARE * (out - out_last);
+      s = S_PEDESTAL_V + DIVIDER * (plate - plate_at_clamp) + held_share;
     end
 
     // FOLLOWER
+    // Rising, the follower turns off gradually as out lags: dout/dt = S (1 - exp(-lag / (S tau))),
+    // which is lag / tau for small steps and the source current's slew S for large ones.
+    out_last = out;
+    out = out + GATE_FEED * (s - s_last);
+    s_last = s;
     target = OUT0_V + OUT_GAIN * s + OUT_CURVE * s * s;
-    move = approach(out, target, alpha_out) - out;
-    out = out + limit(move, -1.0, SLEW_OUT_V_US * STEP_NS * 1.0e-3);
+    if (target > out) begin
+      move = SLEW_OUT_V_US * 1.0e-3 * STEP_NS
+             * (1.0 - $exp(-(target - out) / (SLEW_OUT_V_US * 1.0e-3 * TAU_OUT_NS)));
+      out = out + (move < target - out ? move : target - out);
+    end else begin
+      out = approach(out, target, alpha_out);
+    end
   end
 
   always @(above) comp <= #(DISC_DELAY_NS) above;

@@ -63,3 +63,37 @@ proc ::ludex::model::mean_quantum {params} {
     }
     return [expr {$sum / 7.0}]
 }
+
+# Slew S (V/us) of a follower whose rise obeys dout/dt = S (1 - exp(-lag / (S tau))), from the
+# time (ns) that a step of D volts takes from 50 % to 90 % of its height. Integrating
+# dt = dlag / (S (1 - exp(-lag / a))) with a = S tau from lag 0.5 D down to 0.1 D gives
+# t = tau (ln(exp(0.5 D / a) - 1) - ln(exp(0.1 D / a) - 1)), which falls from infinity towards
+# tau ln 5 as S grows. The window is the part of a residual's rise that is still under way when
+# out is read.
+proc ::ludex::model::edge_time {slew tau step} {
+    set high [expr {0.5 * $step / ($slew * 1e-3 * $tau)}]
+    set low [expr {0.1 * $step / ($slew * 1e-3 * $tau)}]
+    return [expr {$tau * ($high - $low + log((1.0 - exp(-$high)) / (1.0 - exp(-$low))))}]
+}
+
+proc ::ludex::model::slew_from_edge {time tau step} {
+    foreach value [list $time $tau $step] {
+        if {![string is double -strict $value] || [catch {expr {$value > 0 && $value < 1e300}} ok] || !$ok} {
+            error "slew: time, tau and step must be positive numbers, not $value"
+        }
+    }
+    if {$time <= $tau * log(5.0) * 1.0001} {
+        error "slew: an edge of $time ns is no slower than an exponential of $tau ns"
+    }
+    set low 1e-4
+    set high 1e3
+    for {set k 0} {$k < 100} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[edge_time $middle $tau $step] > $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}

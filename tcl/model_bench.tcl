@@ -8,10 +8,11 @@ source [file join $root tcl model.tcl]
 namespace eval ::ludex::model_bench {
     variable quantum_nominal 0.4375
     variable gain_charge 0.42               ;# pC, near the top of the first range
-    variable channel_charges {0 1.60 3.30}
+    variable channel_charges {0 1.60 3.30 0.40}
+    # The last charge arrives at tick 23.5, so out is still rising into the read.
+    variable channel_delays_ns {0 0 0 2900}
     variable board_vbase 0.30
     variable board_leakage_pa 100.0
-    variable input_capacitance_pf 22.0      ;# detector 15, M1 3.5, pump 1.5, Cf 1, Cinj 0.5, wiring
     variable tick 200e-9
 }
 
@@ -175,7 +176,7 @@ Iq1 det 0 pulse(0 {0.2p/tq} 3u 5n 5n 10n 1)
 Iq2 det 0 pulse(0 {1.0p/tq} 5u 5n 5n 10n 1)
 .options reltol=1e-4
 .control
-save v(pre) v(in)
+save v(pre) v(in) v(xdut.xsampler.plate)
 tran 5n 10u
 meas tran pre0 avg v(pre) from=2.8u to=2.98u
 meas tran in0 avg v(in) from=2.8u to=2.98u
@@ -189,6 +190,8 @@ meas tran slew_up max dpre from=5u to=5.5u
 meas tran pre_high avg v(pre) from=7.5u to=7.98u
 meas tran slew_down min dpre from=9u to=9.5u
 meas tran pre_end avg v(pre) from=9.8u to=10u
+meas tran pre_early find v(pre) at=3.06u
+meas tran plate_early find v(xdut.xsampler.plate) at=3.06u
 echo \"result pre0 \$&pre0\"
 echo \"result in0 \$&in0\"
 echo \"result pre1 \$&pre1\"
@@ -198,15 +201,77 @@ echo \"result slew_up \$&slew_up\"
 echo \"result slew_down \$&slew_down\"
 echo \"result pre_high \$&pre_high\"
 echo \"result pre_end \$&pre_end\"
+echo \"result pre_early \$&pre_early\"
+echo \"result plate_early \$&plate_early\"
 .endc
 .end
 "
-    return [simulate front_end $text {pre0 in0 pre1 in1 tau slew_up slew_down pre_high pre_end}]
+    return [simulate front_end $text {pre0 in0 pre1 in1 tau slew_up slew_down pre_high pre_end
+        pre_early plate_early}]
+}
+
+# INPUT CAPACITANCE
+# With no charge entering in, KCL at in gives v(in) / v(pre) = Cf / (Cf + Cin) whatever the
+# amplifier does, so a test current into pre gives the ratio of Cin to Cf. The integrating
+# state is held at vbase + 0.2 V through a noiseless 1 GOhm path, which carries under 0.1 %
+# of the current at 1 MHz.
+proc ::ludex::model_bench::input_capacitance {} {
+    set text "[head {model: input capacitance}]
+.include [file join $::root spice channel.spice]
+.include [file join $::root benches board.spice]
+.param trim_code0=0 trim_code1=0 trim_code2=1
+xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
++ reset park track bypass clamp pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
+Rreset reset 0 200
+Rpark park 0 200
+Vtrack_src track_drive 0 {vdd}
+Rtrack track_drive track 200
+Rbypass bypass 0 200
+Vclamp_src clamp_drive 0 {vdd}
+Rclamp clamp_drive clamp 200
+Rpump0 pump0 0 200
+Rpump1 pump1 0 200
+Rpump2 pump2 0 200
+Rpump3 pump3 0 200
+Rpump4 pump4 0 200
+Rpump5 pump5 0 200
+Rpump6 pump6 0 200
+Vcal_src cal_board 0 0
+Rcal cal_board cal 50
+Ccomp comp 0 5f
+Rdc pre in 1G noisy=0
+ipos in 0 0
+itest 0 pre dc 0 ac 1
+.control
+let target = 0.5
+op
+let correction = (target - v(pre)) / 1e9
+alter ipos dc = @ipos\[dc\] + correction
+op
+let correction = (target - v(pre)) / 1e9
+alter ipos dc = @ipos\[dc\] + correction
+op
+set pre_op = \"\$&v(pre)\"
+ac lin 1 1meg 1meg
+let ratio = mag(v(pre) / v(in))
+echo \"result pre_op \$pre_op\"
+echo \"result ratio \$&ratio\"
+.endc
+.end
+"
+    set results [simulate input_capacitance $text {pre_op ratio}]
+    set pre [dict get $results pre_op]
+    if {abs($pre - 0.5) > 0.02} {
+        error "input capacitance: pre held at $pre V, not 0.5 V"
+    }
+    return [expr {[dict get $results ratio] - 1.0}]
 }
 
 # SAMPLER
 # Driven from an ideal pre through the bench source, with the follower as its load. A step
 # while bypass is on gives the bypass time, one after the clamp opens the divider and the RC.
+# A last step with track opened 500 ns later, while out is still rising, gives the share of
+# out's move that reaches the held s.
 proc ::ludex::model_bench::sampler {} {
     set text "[head {model: sampler}]
 .param trim_code0=0 trim_code1=0 trim_code2=1
@@ -214,11 +279,11 @@ xsampler pre s vbase track park bypass clamp vdd 0 sampler
 xfollower s out bp_fol vdd 0 follower
 Cadc out 0 10p
 [board]
-Vpre_src pre_drive 0 pwl(0 0.31 1.5u 0.31 1.501u 0.41 3u 0.41 3.001u 0.61)
+Vpre_src pre_drive 0 pwl(0 0.31 1.5u 0.31 1.501u 0.41 3u 0.41 3.001u 0.61 7.5u 0.61 7.501u 0.81)
 Rpre pre_drive pre 50
 Vpark_src park_drive 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
 Rpark park_drive park 200
-Vtrack_src track_drive 0 pwl(0 0 1.2u 0 1.201u {vdd} 6u {vdd} 6.001u 0)
+Vtrack_src track_drive 0 pwl(0 0 1.2u 0 1.201u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd} 8u {vdd} 8.001u 0)
 Rtrack track_drive track 200
 Vbypass_src bypass_drive 0 pwl(0 0 1.2u 0 1.201u {vdd} 1.8u {vdd} 1.801u 0)
 Rbypass bypass_drive bypass 200
@@ -226,8 +291,8 @@ Vclamp_src clamp_drive 0 pwl(0 {vdd} 2.2u {vdd} 2.201u 0)
 Rclamp clamp_drive clamp 200
 .options reltol=1e-4
 .control
-save v(s) v(xsampler.plate)
-tran 1n 7u
+save v(s) v(out) v(xsampler.plate)
+tran 1n 10u
 meas tran plate0 avg v(xsampler.plate) from=1.4u to=1.49u
 meas tran plate1 avg v(xsampler.plate) from=1.7u to=1.79u
 let mark = plate0 + 0.632 * (plate1 - plate0)
@@ -239,6 +304,12 @@ let mark = s0 + 0.632 * (s1 - s0)
 meas tran t63 when v(s)=\$&mark rise=1 from=3u
 let tau_rc = t63 - 3.0005u
 meas tran s_hold avg v(s) from=6.5u to=7u
+meas tran s_held find v(s) at=8.05u
+meas tran s_late find v(s) at=9.95u
+meas tran out_held find v(out) at=8.05u
+meas tran out_late find v(out) at=9.95u
+let hold_share = (s_late - s_held) / (out_late - out_held)
+echo \"result hold_share \$&hold_share\"
 echo \"result tau_bypass \$&tau_bypass\"
 echo \"result s0 \$&s0\"
 echo \"result s1 \$&s1\"
@@ -247,12 +318,14 @@ echo \"result s_hold \$&s_hold\"
 .endc
 .end
 "
-    return [simulate sampler $text {tau_bypass s0 s1 tau_rc s_hold}]
+    return [simulate sampler $text {tau_bypass s0 s1 tau_rc s_hold hold_share}]
 }
 
 # FOLLOWER
 # Transfer at three points of the range of s, then a small step for the time constant and a
-# large one for the rising slew into the output capacitor and the ADC.
+# large one for the rising slew into the output capacitor and the ADC. The slew comes from the
+# time between 50 % and 90 % of the large step, because the edge itself reaches out through the
+# follower's gate capacitance much faster than the source current can charge the load.
 proc ::ludex::model_bench::follower {} {
     set text "[head {model: follower}]
 .param trim_code0=0 trim_code1=0 trim_code2=1
@@ -276,25 +349,37 @@ meas tran o1 avg v(out) from=4.6u to=4.99u
 let mark = o0 + 0.632 * (o1 - o0)
 meas tran t63 when v(out)=\$&mark rise=1 from=1u
 let tau = t63 - 1.0005u
-let dout = deriv(v(out))
-meas tran slew max dout from=5u to=6u
+meas tran o2 avg v(out) from=9.6u to=9.99u
+meas tran o_jump find v(out) at=5.004u
+let mark50 = o1 + 0.5 * (o2 - o1)
+let mark90 = o1 + 0.9 * (o2 - o1)
+meas tran t50 when v(out)=\$&mark50 rise=1 from=5u
+meas tran t90 when v(out)=\$&mark90 rise=1 from=5u
+let edge = t90 - t50
+let step = o2 - o1
+let feed = (o_jump - o1) / 0.28
+echo \"result feed \$&feed\"
 echo \"result tau \$&tau\"
-echo \"result slew \$&slew\"
+echo \"result edge \$&edge\"
+echo \"result step \$&step\"
 .endc
 .end
 "
-    return [simulate follower $text {out_a out_b out_c tau slew}]
+    set results [simulate follower $text {out_a out_b out_c feed tau edge step}]
+    dict set results slew [::ludex::model::slew_from_edge [expr {[dict get $results edge] * 1e9}] \
+        [expr {[dict get $results tau] * 1e9}] [dict get $results step]]
+    return $results
 }
 
 # PARAMETERS
 proc ::ludex::model_bench::parameters {} {
-    variable input_capacitance_pf
     variable board_vbase
     variable board_leakage_pa
 
     set quanta [quanta]
     set disc [discriminator]
     set front [front_end]
+    set ratio [input_capacitance]
     set samp [sampler]
     set fol [follower]
 
@@ -304,9 +389,15 @@ proc ::ludex::model_bench::parameters {} {
     if {$dpre <= 0 || $din >= 0} {
         error "front end: 0.2 pC moved pre by $dpre V and in by $din V"
     }
+    # gain = 1 / (Cf + (Cf + Cin) / A0) with Cin = ratio Cf
     set a0 [expr {-$dpre / $din}]
     set gain [expr {$dpre / 0.2}]
-    set cf [expr {(1.0 / $gain - $input_capacitance_pf / $a0) / (1.0 + 1.0 / $a0)}]
+    set cf [expr {1.0 / ($gain * (1.0 + (1.0 + $ratio) / $a0))}]
+
+    # 45 ns after the charge, pre has settled but for the current into Cc, which still holds it
+    # short of its final level by the load ratio times its distance to the plate
+    set pre_early [dict get $front pre_early]
+    set load_ratio [expr {([dict get $front pre1] - $pre_early) / ($pre_early - [dict get $front plate_early])}]
 
     set ds [expr {[dict get $samp s1] - [dict get $samp s0]}]
     set divider [expr {$ds / 0.2}]
@@ -320,7 +411,7 @@ proc ::ludex::model_bench::parameters {} {
 
     set p [dict create]
     dict set p CF_PF $cf
-    dict set p CIN_PF $input_capacitance_pf
+    dict set p CIN_PF [expr {$ratio * $cf}]
     dict set p A0 $a0
     dict set p TAU_PRE_NS [expr {[dict get $front tau] * 1e9}]
     dict set p SLEW_UP_V_US [expr {[dict get $front slew_up] * 1e-6}]
@@ -330,6 +421,7 @@ proc ::ludex::model_bench::parameters {} {
     dict set p VBASE_V [dict get $front pre0]
     dict set p VREF_V $board_vbase
     dict set p LEAK_PA $board_leakage_pa
+    dict set p LOAD_RATIO $load_ratio
     foreach q $quanta k {0 1 2 3 4 5 6} {
         dict set p Q${k}_PC $q
     }
@@ -341,11 +433,13 @@ proc ::ludex::model_bench::parameters {} {
     dict set p TAU_BYPASS_NS [expr {[dict get $samp tau_bypass] * 1e9}]
     dict set p DIVIDER $divider
     dict set p S_PEDESTAL_V [dict get $samp s0]
+    dict set p HOLD_SHARE [dict get $samp hold_share]
     dict set p OUT0_V $a
     dict set p OUT_GAIN $slope
     dict set p OUT_CURVE $curve
     dict set p TAU_OUT_NS [expr {[dict get $fol tau] * 1e9}]
-    dict set p SLEW_OUT_V_US [expr {[dict get $fol slew] * 1e-6}]
+    dict set p SLEW_OUT_V_US [dict get $fol slew]
+    dict set p GATE_FEED [dict get $fol feed]
 
     dict for {name value} $p {
         if {![::ludex::spice::is_number $value] || ($value <= 0 && $name ni {PRE_LOW_V S_PEDESTAL_V OUT_CURVE})} {
@@ -367,7 +461,7 @@ proc ::ludex::model_bench::write_parameters {path parameters} {
 
 # TRANSISTORS
 # The channel on the same charges, slots as in the function bench.
-proc ::ludex::model_bench::channel_slots {charges} {
+proc ::ludex::model_bench::channel_slots {charges delays} {
     global env root
     set count [llength $charges]
     set stop [expr {8.1e-6 + 8e-6 * ($count - 1)}]
@@ -382,9 +476,9 @@ Rcal cal_board cal 50
 .param tq=15n
 "
     set index 0
-    foreach charge $charges {
+    foreach charge $charges delay $delays {
         if {$charge > 0} {
-            set at [expr {4.0e-6 + 8e-6 * $index}]
+            set at [expr {4.0e-6 + 8e-6 * $index + $delay * 1e-9}]
             append text "Iq$index det 0 pulse(0 {${charge}p/tq} $at 5n 5n 10n 1)\n"
         }
         incr index
@@ -422,6 +516,7 @@ proc ::ludex::model_bench::run {} {
     global env root
     variable gain_charge
     variable channel_charges
+    variable channel_delays_ns
     set dir $env(SIGNOFF_DIR)
 
     set parameters [parameters]
@@ -439,8 +534,15 @@ proc ::ludex::model_bench::run {} {
     set gain [expr {([lindex $reference 1 3] - $dark) / $gain_charge}]
 
     # agreement on the transistors' charges, each side against its own dark slot
-    set model [::ludex::model::slots $binary $dir agreement $channel_charges]
-    set channel [channel_slots $channel_charges]
+    set lines {}
+    foreach charge $channel_charges delay $channel_delays_ns {
+        lappend lines "$charge $delay 0 0"
+    }
+    set model {}
+    foreach slot [::ludex::model::run $binary $dir agreement $lines] {
+        lappend model [lrange $slot 0 3]
+    }
+    set channel [channel_slots $channel_charges $channel_delays_ns]
     set model_dark [lindex $model 0 3]
     set channel_dark [lindex $channel 0 3]
     set error 0.0

@@ -17,4 +17,23 @@ test read-back-code {code 3 with a residual of 0.1 pC at 0.5 V/pC} -body {
     near [::ludex::model::read_back 3 0.55 0.50 0.5 0.4375] [expr {3 * 0.4375 + 0.1}] 1e-12
 } -result 1
 
+# FOLLOWER SLEW
+test slew-round-trip {the slew of an edge computed from a known slew comes back} -body {
+    set time [::ludex::model::edge_time 0.2 355.0 0.28]
+    near [::ludex::model::slew_from_edge $time 355.0 0.28] 0.2 1e-6
+} -result 1
+
+test slew-known-edge {a slew-limited edge of 0.28 V in 560 ns is 0.2 V/us} -body {
+    # with tau small against the edge, 40 % of 0.28 V at 0.2 V/us takes 560 ns
+    near [::ludex::model::slew_from_edge 560.0 1.0 0.28] 0.2 0.01
+} -result 1
+
+test slew-too-fast {an edge faster than the small-signal exponential fails} -body {
+    ::ludex::model::slew_from_edge 500.0 355.0 0.28
+} -returnCodes error -match glob -result {slew: an edge of 500.0 ns*}
+
+test slew-garbled {a missing time fails} -body {
+    ::ludex::model::slew_from_edge nan 355.0 0.28
+} -returnCodes error -match glob -result {slew: time, tau and step*}
+
 cleanupTests
