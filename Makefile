@@ -53,11 +53,12 @@ merged: $(addprefix merged-,$(MERGED))
 merged-%: layout-%
 	@mkdir -p $(BUILD)/merged
 	rm -f $(BUILD)/extracted/$*.spice $(BUILD)/merged/$*.spice
-	$(SIGNOFF) extract signoff/$*.toml $*
+	$(SIGNOFF) extract layout/extract.toml $*
 	tclsh tcl/merge.tcl spice/$*.spice $(BUILD)/extracted/$*.spice $(BUILD)/merged/$*.spice
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/plot.py $(foreach block,core preamp sampler follower bias,$(BUILD)/layout/$(block).gds) \
+	    doc/layout.png
 
 # MODEL RECORDS
 # The transfer runs the model with the parameters of one model bench run, kept in PARAMS.

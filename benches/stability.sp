@@ -2,7 +2,10 @@ preamp loop gain, integrating and in reset
 .include spice/preamp.spice
 
 * SUPPLY AND BIAS
-vvdd vdd 0 {vdd}
+* Each instance has its own supply, so that M1's current can be read on the extracted netlist,
+* where devices are renumbered and M1 cannot be probed by name.
+vvdd_i vdd_i 0 {vdd}
+vvdd_r vdd_r 0 {vdd}
 ibn_i 0 bn_i 5u
 ibp_i bp_i 0 5u
 ibn_r 0 bn_r 5u
@@ -24,7 +27,7 @@ Rcal cal_src cal 50
 * The 1 GOhm path and the current source only hold the operating point.
 vrst_i rst_i_src 0 0
 Rrst_i rst_i_src rst_i 500
-xpre_i in_i pre_i vbase_i rst_i bn_i bp_i vdd 0 preamp
+xpre_i in_i pre_i vbase_i rst_i bn_i bp_i vdd_i 0 preamp
 Rdc_i pre_i in_i 1G noisy=0
 ipos in_i 0 0
 Rdet_i in_i det_i 50
@@ -39,7 +42,7 @@ XCp7_i in_i vpl cap_cmim w=12.02u l=12.02u
 XCinj_i in_i cal cap_cmim w=18.2u l=18.2u
 Cw_in_i in_i 0 300f
 XRs_i pre_i r_i 0 rppd w=2u l=96.5u
-XCc_i r_i 0 cap_cmim w=163u l=163u
+XCc_i r_i 0 cap_cmim w=28.8u l=28.8u m=32
 Cw_r_i r_i 0 30f
 Cbypass_i pre_i 0 30f
 Ccomp_i pre_i 0 20f
@@ -53,7 +56,7 @@ icascode_i 0 xpre_i.cascode_n dc 0 ac 0
 * Track is off while S1 is closed, so the sampler leaves only its resistor and switch junctions.
 vrst_r rst_r_src 0 {vdd}
 Rrst_r rst_r_src rst_r 500
-xpre_r in_r pre_r vbase_r rst_r bn_r bp_r vdd 0 preamp
+xpre_r in_r pre_r vbase_r rst_r bn_r bp_r vdd_r 0 preamp
 Rdc_r pre_r in_r 1G noisy=0
 Rdet_r in_r det_r 50
 Cdet_r det_r 0 15p
@@ -94,10 +97,12 @@ alter ipos dc = ipos_b
 op
 set vpre = "$&v(pre_i)"
 set vin = "$&v(in_i)"
-let im1 = 1e6 * @n.xpre_i.xm1.nsg13_hv_pmos[ids]
+* M1 takes all of the supply current but about 70 uA, drawn by the load, the regulation and the
+* bias branches (69.5 uA at typ on the schematic).
+let im1 = -1e6 * i(vvdd_i) - 70
 set im1_ua = "$&im1"
 set vpre_reset = "$&v(pre_r)"
-let im1r = 1e6 * @n.xpre_r.xm1.nsg13_hv_pmos[ids]
+let im1r = -1e6 * i(vvdd_r) - 70
 set im1_reset_ua = "$&im1r"
 
 * TWO-PORT AT IN AND PRE
@@ -241,12 +246,12 @@ echo "pm_regulation_reset_deg = $&pm_regulation_reset_deg"
 let low = vbase_v + 0.05
 let high = vbase_v + 0.44
 let railed = ($vpre lt low) or ($vpre gt high)
-let off_bias = abs($im1_ua - 850) gt 85
+let off_bias = abs($im1_ua - 800) gt 80
 if railed
   echo "pre outside vbase + 0.05 to vbase + 0.44 V, phase margin not printed"
 else
   if off_bias
-    echo "M1 more than 10 % off 850 uA, phase margin not printed"
+    echo "M1 more than 10 % off 800 uA, phase margin not printed"
   else
     let phase_margin_deg = $pm_integrating_deg
     if $pm_reset_deg lt phase_margin_deg

@@ -30,13 +30,13 @@ through R Cc before the first CDS sample. The CDS window stays 4 us.
    * - 9
      - charge injected by the benches (and 60 ns into the clock period for the late phase)
    * - 17
-     - last tick that can send a first quantum, after which the pump stays off for the slot
-   * - first edge after pumping ends
-     - bypass on for one tick, pump off for the rest of the slot. At code 7 this is the edge
-       that sends the seventh quantum.
+     - last tick that can start a burst of quanta
+   * - first edge after a burst ends
+     - bypass on for one tick, then the pump is armed again until tick 17. At code 7 this is
+       the edge that sends the seventh quantum, and the pump stays off for the slot.
    * - 28
-     - track off (second CDS sample, T = 4.0 us), code valid, ovf set if the comparator is
-       still high at code 7
+     - track off (second CDS sample, T = 4.0 us), code valid, ovf set if the comparator was
+       high at the falling edge before it, at any code
 
 ``slot`` is high for at least 29 ticks plus the ADC's conversion and low for at least 2 us. The
 benches hold it high for 6 us and low for 2 us and read ``out`` at tick 28.5.

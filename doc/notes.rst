@@ -433,6 +433,108 @@ points, its time constant and its rising slew. Failures met while it was built:
   the channel. The agreement moved from 0.24 % to 0.28 % at typ (``signoff sim`` of the model
   bench on the change).
 
+Charge delivered slower than the pump
+-------------------------------------
+
+Charge that arrives at less than one quantum a clock period ended a burst early: once the
+comparator was low at a falling edge the pump stayed off for the slot, and the charge still
+arriving stayed on Cf. A constant current over 1 to 2 us from tick 9 gave a code one quantum low,
+a residual beyond the 0.44 pC range and ``ovf`` low. The sequencer now waits out the bypass tick
+after a burst and arms the pump again until tick 17, and ``ovf`` takes the sampled comparator at
+tick 28 at any code. The ``slow_charge`` bench and the logic case of the same name hold it.
+
+Power margin
+------------
+
+1.196 mW against the 1.2 mW row left no room for the wiring or for the second comparator of the
+hole mode. XMdrain_ref went from 4.9 to 5.2 um, so the drain sink runs at 145 times its 5 uA
+reference, about 725 uA against 765 uA. ``signoff sim`` of ``power`` at typ on the schematic gave
+1.141 mW, and ``noise`` at slow_hot 414.5 e. With every block drawn and merged the same benches
+gave 1.144 mW and 425.4 e, and ``full_scale`` at slow_cold 1.762 us against the 1.8 us target.
+
+A late charge in the model
+--------------------------
+
+The compared charge at tick 23.5 leaves ``out`` still rising at the read. The model first missed
+it by 8 %: the follower's slew had been taken from the largest dV/dt after a step, which is the
+gate feedthrough. With the slew fitted to the late part of a large step the miss was 1.19 %, and
+the rest came from three effects that only a late charge shows: ``pre`` pulled toward the plate
+while tracking, the gate feedthrough of the follower, and the share of ``out`` that reaches the
+held ``s``. ``signoff sim`` of ``model`` at typ on the schematic then gave 0.26 %.
+
+Drawing the rest of the channel
+-------------------------------
+
+Layout failures met while the preamplifier, sampler, follower and bias were drawn:
+
+- The kit's MIM generator draws no plate over 30 um, and MIM.g allows at most 5625 um2 in one
+  plate. The large capacitors are written in the schematics as the square arrays of units that
+  are drawn (``m`` units of at most 57.5 um, at most 30 um where the generator draws them).
+- A net wired only inside one row gets no spine, so the capacitor plates outside the rows that
+  take it came out open in LVS. The preamplifier's rows give a spine to every net that a
+  capacitor or the resistor takes.
+- A lone Via3 on a spine has less Metal4 than M4.d allows; the track or a pad covers it.
+- The 0.15 um keeper devices: the generator's gate contact bars reach over the source and drain
+  contacts (M1.b). They are flattened and the bar ends cut back.
+- Magic writes no EXTBlock over the rppd body. The sampler adds it as a mask hint, the
+  preamplifier adds it to the GDS after Magic writes it, each 0.18 um around the poly.
+- Extraction for the merged netlists runs on a configuration of its own (``layout/extract.toml``),
+  because a sign-off configuration that names the merged netlist cannot make it.
+
+Magic's own netlist against the merged one
+------------------------------------------
+
+Magic extracts the drawn preamplifier as 998 devices, one per finger, against 80 in the
+schematic. ``tcl/merge.tcl`` sums the fingers back into the schematic's devices and keeps every
+extracted capacitor. Each pair below is the same bench at the same corner on this design, once
+with the preamplifier from Magic's netlist and once merged, the other blocks merged in both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Magic's netlist
+     - Merged
+   * - ``stability``, typ (ngspice alone, one thread)
+     - 594 s; operating point railed (``pre`` 1.2 V, 276 uA in M1), no margin
+     - 14 s; 46.3 deg
+   * - ``power``, typ (``signoff sim``)
+     - 285 s; 1.1457 mW
+     - 82 s; 1.1440 mW
+   * - ``noise``, slow_hot (``signoff sim``, M1's probe set to its bias)
+     - 1020 s; 401.1 e (preamplifier devices 288.8 e)
+     - 125 s; 425.4 e (preamplifier devices 317.5 e in quadrature)
+
+The merged preamplifier is the noisier by 24 e. The likely cause, not separated by a run: its
+devices keep the schematic's units of ten fingers, each with one body network, where Magic
+writes every finger as a device of its own, and the models' body and gate resistances make
+noise that depends on how a wide device is written (Notes on the tools and the kit, ngspice). The merged figure is the one signed off, and it is the higher. On Magic's netlist
+the noise bench cannot read M1's current by name, so that run had the probe set to its bias.
+
+On Magic's netlist the stability bench's operating point fell through gmin and source stepping
+to a transient one that railed ``pre``; the merged netlist and the schematic find the same
+point (762.7 uA in M1). Finger by finger, the whole run would have taken several times its
+CPU time, so every channel bench and the preamplifier's own configuration simulate the merged
+netlist.
+
+Stepping options in the preamplifier's configuration
+---------------------------------------------------
+
+The preamplifier's configuration was first written with ``itl1=500 gminsteps=200
+srcsteps=200``. With them the stability bench failed its operating point even on the schematic,
+and each corner ran into the 30 minute time-out. With ``method=gear`` alone, as in the channel,
+each corner takes about 15 s.
+
+Reset-loop margin of the drawn preamplifier
+-------------------------------------------
+
+The wire loads of the schematic put 60 fF on M1's drain and 40 fF on the fold. Extracted, the
+three rows of M1 units and the drain sink put about 820 fF on M1's drain, and the fold sink
+about 680 fF on the fold. The reset loop's margin fell from 55.7 deg on the schematic to
+46.3 deg at typ (46.3 to 49.1 deg over the corners in ``signoff run`` of the preamplifier),
+above the 45 deg row but with little room. Folding the M1 array closer to its drain sink is the
+first lever if the hole mode costs margin.
+
 Attempts on the follower's settling
 -----------------------------------
 

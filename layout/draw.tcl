@@ -94,15 +94,23 @@ proc terminals {name nf bbox narrow} {
 # ROWS AND CHANNELS
 # A row of devices has a channel of Metal4 tracks above it for sources and drains and one
 # below it for gates and bulks. Nets that leave a channel or the cell run on Metal3 spines at
-# the left. Each row entry is {name type params {drain gate source bulk}}.
+# the left. Each row entry is {name type params {drain gate source bulk}}. Options:
+#   extra     nets that get a spine although they stay in one channel, for wiring outside the rows
+#   narrow    procedure {name bbox width} for devices narrower than 0.5 um, instead of terminals
+#   well_gap  extra space between two PMOS on different bulks in one row
+#   ports_up  0 to run port spines down to the bottom edge only, not over the full height
+# It returns the box, the height, each spine's x, each spine's extent, each row's body from its
+# devices' bottom to their top, and each device's box.
 proc unique {items} {
     set result {}
     foreach item $items {if {$item ni $result} {lappend result $item}}
     return $result
 }
 
-proc draw_block {rows ports} {
+proc draw_block {rows ports {options {}}} {
     global track_pitch spine_pitch device_gap
+    set options [dict merge {extra {} narrow {} well_gap 0.0 ports_up 1} $options]
+    set extra [dict get $options extra]
 
     # channel nets and spines
     set channels {}
@@ -120,7 +128,7 @@ proc draw_block {rows ports} {
     foreach channel $channels {foreach net $channel {dict incr count $net}}
     set spines {}
     foreach net [dict keys $count] {
-        if {[dict get $count $net] > 1 || $net in $ports} {lappend spines $net}
+        if {[dict get $count $net] > 1 || $net in $ports || $net in $extra} {lappend spines $net}
     }
     set spine_x [dict create]
     set index 0
@@ -133,6 +141,8 @@ proc draw_block {rows ports} {
     set y 0.0
     set reach [dict create]
     set right 0.0
+    set bodies {}
+    set boxes [dict create]
     set channel_index 0
     foreach row $rows {
         set down [lindex $channels $channel_index]
@@ -149,13 +159,24 @@ proc draw_block {rows ports} {
         set x 0.0
         set top $row_y
         set links {}
+        set previous {}
         foreach entry $row {
             lassign $entry name type params nets
             lassign $nets drain gate source bulk
+            if {[string match *pmos $type] && [llength $previous] && \
+                    [string match *pmos [lindex $previous 0]] && [lindex $previous 1] ne $bulk} {
+                set x [expr {$x + [dict get $options well_gap]}]
+            }
+            set previous [list $type $bulk]
             set bbox [device $name $type $x $row_y $params]
+            dict set boxes $name $bbox
             set nf [dict get $params nf]
             set narrow [expr {[dict get $params w] < 0.5}]
-            lassign [terminals $name $nf $bbox $narrow] strips gate_at bulk_at
+            if {$narrow && [dict get $options narrow] ne ""} {
+                lassign [[dict get $options narrow] $name $bbox [dict get $params w]] strips gate_at bulk_at
+            } else {
+                lassign [terminals $name $nf $bbox $narrow] strips gate_at bulk_at
+            }
             foreach {kind sx sy} $strips {
                 lappend links up [expr {$kind eq "D" ? $drain : $source}] $sx $sy
             }
@@ -165,6 +186,7 @@ proc draw_block {rows ports} {
             set top [expr {max($top, [lindex $bbox 3])}]
         }
         set right [expr {max($right, $x)}]
+        lappend bodies $row_y $top
 
         set up_y [dict create]
         set index 0
@@ -200,17 +222,23 @@ proc draw_block {rows ports} {
         }
     }
 
-    # spines, ports to the full height
+    # spines, ports to the full height unless told otherwise
     set height [expr {$y + 0.6}]
+    set extent [dict create]
     foreach net $spines {
         set sx [dict get $spine_x $net]
-        set ys [dict get $reach $net]
-        if {$net in $ports} {lappend ys 0.0 $height}
-        rect m3 [expr {$sx - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-            [expr {$sx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+        set ys [expr {[dict exists $reach $net] ? [dict get $reach $net] : {}}]
+        if {$net in $ports} {
+            lappend ys 0.0
+            if {[dict get $options ports_up]} {lappend ys $height}
+        }
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        rect m3 [expr {$sx - 0.15}] [expr {$y0 - 0.15}] [expr {$sx + 0.15}] [expr {$y1 + 0.15}]
+        dict set extent $net [list $y0 $y1]
     }
     select top cell
-    return [list [box values] $height $spine_x]
+    return [list [box values] $height $spine_x $extent $bodies $boxes]
 }
 
 # PLACEMENT AND PINS

@@ -16,11 +16,25 @@ LAYERS = [
     ((36, 0), 0x909090, 1),  # MIM
     ((126, 0), 0xf0f060, 1),  # TopMetal1
 ]
+GAP_UM = 20.0
 
-gds, png = sys.argv[1], sys.argv[2]
+*sources, png = sys.argv[1:]
+
+# Every block side by side in one layout, bottoms aligned, in the order given
+layout = db.Layout()
+top = layout.create_cell("blocks")
+x = 0.0
+for path in sources:
+    block = db.Layout()
+    block.read(path)
+    cell = layout.create_cell(block.top_cell().name)
+    cell.copy_tree(block.top_cell())
+    box = cell.dbbox()
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+    x += box.width() + GAP_UM
 
 view = lay.LayoutView()
-view.load_layout(gds, False)
+view.show_layout(layout, False)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
@@ -35,4 +49,5 @@ for (layer, datatype), colour, stipple in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1000, 360)
+box = top.dbbox()
+view.save_image(png, 1200, max(200, int(1200 * box.height() / box.width())))

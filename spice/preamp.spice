@@ -10,7 +10,7 @@ XMcascode fold vss m1_drain vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=5    ; 45 uA i
 * DRAIN SINK
 * Most of M1's current leaves at its drain, where there is room for a sink out of the fold's
 * headroom. The fold then carries only the cascode and output currents.
-XMdrain_sink m1_drain sink_gate vss vss sg13_hv_nmos w=47u l=3u ng=5 m=16 ; 765 uA in moderate inversion, long for flicker, narrow for little capacitance on m1_drain
+XMdrain_sink m1_drain sink_gate vss vss sg13_hv_nmos w=47u l=3u ng=5 m=16 ; 725 uA in moderate inversion, long for flicker, narrow for little capacitance on m1_drain
 
 * FOLD AND OUTPUT BRANCH
 XMsink      fold fold_gate vss vss sg13_hv_nmos w=100u l=1u ng=10 m=29  ; 111 uA near weak inversion for a low saturation voltage, short for a small fold capacitance
@@ -28,13 +28,13 @@ XMboost        pre boost_gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; as the
 * Both sink gates are held on their capacitors through the slot and refreshed during reset, so the
 * noise of the bias pins never reaches the sinks. The keepers only define the DC levels.
 XMsink_ref       bn bn vss vss sg13_hv_nmos w=16.6u l=2u ng=2                ; takes the 5 uA of bn for the keeper and clamp biases
-XMdrain_ref      drain_ref drain_ref vss vss sg13_hv_nmos w=4.9u l=3u ng=1   ; XMdrain_sink over 153
+XMdrain_ref      drain_ref drain_ref vss vss sg13_hv_nmos w=5.2u l=3u ng=1   ; XMdrain_sink over 145, sets the power margin
 XMdrain_ref_bias drain_ref bp vdd vdd sg13_hv_pmos w=80u l=1u ng=8          ; 5 uA
 XMhold           sink_gate rst_b drain_ref sink_gate sg13_hv_pmos w=10u l=0.45u ng=2 ; 200 ns with XCsink, thick oxide leaks no gate current
 XMsink_keep      sink_gate sink_keep_gate drain_ref drain_ref sg13_lv_pmos w=0.15u l=15u ng=1 ; about 2 GOhm in weak inversion
 XMsink_keep_ref  sink_keep_gate sink_keep_gate drain_ref drain_ref sg13_lv_pmos w=20u l=0.5u ng=2 ; 4000 x XMsink_keep, sets its gate
 XMsink_keep_bias sink_keep_gate bn vss vss sg13_hv_nmos w=1.6u l=20u ng=1    ; 50 nA
-XCsink           sink_gate vss cap_cmim w=115u l=115u                        ; 20 pF, keeps the keeper noise below the slot band
+XCsink           sink_gate vss cap_cmim w=28.75u l=28.75u m=16               ; 20 pF, keeps the keeper noise below the slot band; 4 by 4 units within the largest MIM plate
 
 XMfold_ref       fold_ref fold_ref vss vss sg13_hv_nmos w=65u l=1u ng=7      ; XMsink over 44.6, the full-scale settling needs the downward slew of pre at 111 uA
 XMfold_ref_bias  fold_ref bp vdd vdd sg13_hv_pmos w=40u l=1u ng=4           ; 2.5 uA
@@ -42,14 +42,14 @@ XMfold_hold      fold_gate rst fold_ref vss sg13_lv_nmos w=2u l=0.13u ng=1    ; 
 XMfold_keep      fold_gate fold_keep_gate fold_ref vss sg13_lv_nmos w=0.15u l=15u ng=1 ; about 2 GOhm in weak inversion
 XMfold_keep_ref  fold_keep_gate fold_keep_gate fold_ref vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMfold_keep, sets its gate
 XMfold_keep_bias fold_keep_gate bp vdd vdd sg13_hv_pmos w=0.8u l=1u ng=1    ; 50 nA
-XCfold           fold_gate vss cap_cmim w=115u l=115u                        ; 20 pF, as XCsink
+XCfold           fold_gate vss cap_cmim w=28.75u l=28.75u m=16               ; 20 pF, as XCsink
 
 * LOAD BIAS
 XMload_ref       bp bp vdd vdd sg13_hv_pmos w=80u l=1u ng=8                  ; 5 uA diode, weak inversion
 XMload_keep      load_gate load_keep_gate bp vss sg13_lv_nmos w=0.15u l=15u ng=1 ; about 2 GOhm, filters the noise of bp
 XMload_keep_ref  load_keep_gate load_keep_gate bp vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMload_keep, sets its gate
 XMload_keep_bias load_keep_gate bp vdd vdd sg13_hv_pmos w=0.8u l=1u ng=1    ; 50 nA
-XCload           load_gate vss cap_cmim w=82u l=82u                          ; 10 pF
+XCload           load_gate vss cap_cmim w=27.335u l=27.335u m=9              ; 10 pF, 3 by 3 units
 
 * FOLD TARGET
 XMtarget          target_raw bp vdd vdd sg13_hv_pmos w=40u l=1u ng=4         ; 2.5 uA
@@ -57,7 +57,7 @@ XRtarget          target_raw vss vss rppd w=0.5u l=94u                       ; 5
 XMtarget_keep     target target_keep_gate target_raw vss sg13_lv_nmos w=0.15u l=15u ng=1 ; about 2 GOhm, filters the resistor noise
 XMtarget_keep_ref target_keep_gate target_keep_gate target_raw vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMtarget_keep, sets its gate
 XMtarget_keep_bias target_keep_gate bp vdd vdd sg13_hv_pmos w=0.8u l=1u ng=1 ; 50 nA
-XCtarget          target vss cap_cmim w=58u l=58u                            ; 5 pF
+XCtarget          target vss cap_cmim w=29u l=29u m=4                        ; 5 pF, 2 by 2 units
 
 * CASCODE REGULATION
 * The amplifier holds the fold node on target and multiplies the output resistance of XMcascode_n.
@@ -68,7 +68,7 @@ XMreference   mirror target tail tail sg13_hv_pmos w=60u l=0.6u ng=6 m=2        
 XMmirror      mirror mirror vss vss sg13_lv_nmos w=2u l=8u ng=1               ; low gm for low noise
 XMmirror_out  cascode_n mirror vss vss sg13_lv_nmos w=2u l=8u ng=1            ; matched to XMmirror
 XMclamp       vdd bn cascode_n vss sg13_lv_nmos w=1u l=1u ng=1                ; off in use, holds cascode_n near 0.3 V while pre is railed
-XCregulation  cascode_n vss cap_cmim w=44.7u l=44.7u                          ; 3 pF, keeps the regulation slower than the main loop
+XCregulation  cascode_n vss cap_cmim w=22.35u l=22.35u m=4                    ; 3 pF, keeps the regulation slower than the main loop; 2 by 2 units
 
 * FEEDBACK CAPACITOR
 XCf in cf_plate cap_cmim w=25.8u l=25.8u                                      ; 1 pF
@@ -122,25 +122,4 @@ XMs3_nor_na s3 early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; minimum
 XMs3_nor_nb s3 late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; minimum
 XMs3_inverter_p s3_b s3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; drives the S3 PMOS
 XMs3_inverter_n s3_b s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; drives the S3 PMOS
-
-* WIRE LOADS
-Cw_in        in vss 60f
-Cw_m1_drain  m1_drain vss 60f
-Cw_fold      fold vss 40f
-Cw_pre       pre vss 20f
-Cw_load_gate load_gate vss 20f
-Cw_sink_gate sink_gate vss 10f
-Cw_fold_gate fold_gate vss 10f
-Cw_fold_ref  fold_ref vss 5f
-Cw_drain_ref drain_ref vss 5f
-Cw_boost_gate boost_gate vss 3f
-Cw_cascode_n cascode_n vss 5f
-Cw_target    target vss 5f
-Cw_tail      tail vss 5f
-Cw_mirror    mirror vss 5f
-Cw_cf_plate  cf_plate vss 5f
-Cw_s1        s1 vss 5f
-Cw_s3        s3 vss 3f
-Cw_s3_b      s3_b vss 3f
-Cb_cf_plate  cf_plate vss 5f                                    ; Cf bottom plate over substrate
 .ends preamp

@@ -14,7 +14,7 @@ charge is `code x 0.4375 pC + residual`.
            |    | Cf 1p, preset switches S1 S2 S3 |  |     | bypass to plate, clamp, Cg |     80 pF (ADC, 10 pF)
   cal -||--+    +---------------------------------+  |     +----------------------------+
   Cinj 0.5p|                                         |
-           |  +============= core: drawn in Magic, simulated extracted ==============+
+           |  +================================ core ================================+
            +--| pump: 7 x 2 cap_cmim units, common centroid in a ring of dummies,    |
            |  |       vpl 0 V -> vph 2.0 V      discriminator: NMOS input, trim DAC  |---> comp
            |  +======================================================================+  |
@@ -23,15 +23,21 @@ charge is `code x 0.4375 pC + residual`.
 ```
 
 The circuits are hand-written SPICE subcircuits on the kit's devices, one block per file in
-`spice/`. The pump and the discriminator form the core, which `layout/core.tcl` draws with the
-kit's device generators in Magic, and every channel bench simulates the core's extracted
-netlist. The sequencer is synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through
+`spice/`. Every analog block is drawn by a short Magic script of its own in `layout/` with the
+kit's device generators (`core.tcl` for the pump and the discriminator, then `preamp.tcl`,
+`sampler.tcl`, `follower.tcl` and `bias.tcl`, with their shared procedures in `draw.tcl`), and
+every channel bench simulates every block extracted. The core keeps Magic's own netlist. The
+other blocks are simulated from their extraction with the fingers summed back into the
+schematic's devices and every extracted capacitor kept (`tcl/merge.tcl`, `make merged`), which
+signoff matches against the schematic. The sequencer is synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through
 d_cosim with Icarus, checked by a self-checking testbench around a real-number model of the
 channel (`model/`, `tb/`) and taken through the kit's OpenROAD flow (`flow/`). Benches are plain
 ngspice decks in `benches/`, and the noise estimate, the trim search, the full-scale phase search
 and the model bench are Tcl in `tcl/`. The datasheet is `doc/datasheet.md`.
 
-![core layout](doc/core_layout.png)
+![drawn blocks](doc/layout.png)
+
+From left to right: core, preamplifier, sampler, follower and bias, at one scale.
 
 ## Results
 
@@ -135,14 +141,15 @@ the Icarus co-simulation library (`ivlng`), Icarus Verilog, Magic for the layout
 KLayout, Magic and netgen for DRC, LVS and extraction), and Tcl 8.6 with tcltest, which
 `scripts/setup.sh` installs from Debian when missing. The sequencer's flow is the machine's
 stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) with Yosys, OpenROAD and KLayout.
-`make layout-png` redraws the picture of the core through the `klayout` module of `$PYTHON_EXE`.
+`make layout-png` redraws the picture of the drawn blocks through the `klayout` module of
+`$PYTHON_EXE`.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | `spice/` | one block per file, `core.spice` (pump and discriminator) and `channel.spice` |
-| `layout/` | the Magic script of the core and the script of its picture |
+| `layout/` | the Magic script of each drawn block, their shared procedures, the extraction configuration of the merged blocks and the script of their picture |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `model/` | the real-number model of the channel, its slot driver and the parameters of one typical run |
 | `tb/` | the sequencer's self-checking testbench and reset test, around the model |
@@ -150,5 +157,5 @@ stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) with Yosys, OpenROAD and
 | `benches/` | ngspice decks and the board around the channel |
 | `tcl/` | noise integration, trim search, measurements and the command benches |
 | `tests/` | Tcl tests, `cases/` they read, `faults/` planted in copies |
-| `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
+| `signoff/` | the configurations of the channel and of each drawn block, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, budgets, plots and the records behind them |

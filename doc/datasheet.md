@@ -26,11 +26,33 @@ channel covers 3.5 pC (about 10^4 photons at 8 keV) in eight ranges:
 ```
 
 The preamplifier is preset at the start of every slot, so `pre` always starts from vbase and
-the threshold is the difference of two references (vthr - vbase). The pump and the
-discriminator form the core, which is drawn in Magic as a common-centroid array of 14 quantum
-units in a ring of dummies, beside the discriminator with an interdigitated input pair.
+the threshold is the difference of two references (vthr - vbase). Every analog block is drawn in Magic with the kit's device generators. The pump and the
+discriminator form the core, a common-centroid array of 14 quantum units in a ring of dummies
+beside the discriminator with an interdigitated input pair. The preamplifier is drawn as rows of
+units with M1's 30 units at the bottom beside the preset switches, so that `in` stays short, and
+its hold, load, target and regulation capacitors as arrays of MIM units over the rows. The
+sampler interleaves the 32 units of Cc with the 32 of Cg, so that the divider holds 0.5 under a
+gradient. The follower's source row has its reference in the middle, and the bias block its
+mirrors in one row between dummies.
 
-![core layout](core_layout.png)
+![drawn blocks](layout.png)
+
+From left to right: core, preamplifier, sampler, follower and bias, at one scale.
+
+| Block | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| core (pump and discriminator) | 279.1 | 105.8 | 29,511 |
+| preamplifier | 233.1 | 340.4 | 79,367 |
+| sampler | 272.3 | 317.3 | 86,401 |
+| follower | 312.0 | 315.5 | 98,426 |
+| bias | 86.4 | 64.6 | 5,578 |
+| channel, sum of the blocks | | | 299,283 |
+
+The areas are the bounding boxes that `signoff run` reports for each block (`area_um2`, run G).
+The channel's figure is the sum of the five blocks. The blocks are not yet assembled into one
+cell, so the channel's own wiring and any spacing between the blocks come on top of it. Most of
+the area is MIM capacitance: Cc and Cg (80 pF) in the sampler, the follower's 80 pF output
+capacitor and its bias filter, and 58 pF of hold and filter capacitors in the preamplifier.
 
 ## Pins
 
@@ -50,7 +72,7 @@ units in a ring of dummies, beside the discriminator with an interdigitated inpu
 | rst_n | digital in | rail to rail | asynchronous reset of the sequencer, active low |
 | trim0, trim1, trim2 | digital in | static | threshold trim code, trim2 is the most significant bit |
 | code0, code1, code2 | digital out | 1 pF load | pump code of the last slot, valid from tick 28 until the next slot |
-| ovf | digital out | 1 pF load | residual above threshold at code 7 |
+| ovf | digital out | 1 pF load | residual out of range: comparator still above threshold at the second sample, at any code |
 | vdd, vss | supply | 1.2 V | 1.08 to 1.32 V |
 
 Each reference should be driven through at most 100 Ohm and decoupled with 10 nF, as on the
@@ -89,13 +111,13 @@ marginal decision has 100 ns to resolve.
 | 4 | bypass off |
 | 8 | clamp off (first CDS sample), pump armed |
 | 9 | earliest useful arrival of the charge |
-| 17 | last tick that can send a first quantum |
-| after pumping | bypass on for one tick, then the pump stays off for the rest of the slot |
-| 28 | track off (second CDS sample, 4.0 us after the first), code valid, ovf set if the comparator is still high at code 7 |
+| 17 | last tick that can start a burst of quanta |
+| after each burst | bypass on for one tick, then the pump is armed again until tick 17, so that charge still arriving is pumped; after the seventh quantum it stays off for the rest of the slot |
+| 28 | track off (second CDS sample, 4.0 us after the first), code valid, ovf set if the comparator is still high at the falling edge before it, at any code |
 
-The ADC samples `out` between tick 28.5 and the fall of `slot`. A charge that crosses the
-threshold after tick 17 keeps code 0 and leaves a residual above range. A slot that ends while
-the pump is running stops the pump at once, and the next slot starts clean.
+The ADC samples `out` between tick 28.5 and the fall of `slot`. Charge that crosses the
+threshold after tick 17 is not pumped: it leaves a residual above range and sets ovf. A slot
+that ends while the pump is running stops the pump at once, and the next slot starts clean.
 
 ## Results
 
