@@ -16,7 +16,7 @@ PLOT_LIB := $(BUILD)/python
 
 .PHONY: all setup rtl layout merged layout-png logic flow transfer trim-record plots function bench tcl-test signoff test clean
 
-all: rtl merged
+all: rtl layout merged
 
 # TOOLS
 setup:
@@ -79,19 +79,19 @@ flow: setup
 	bash flow/run.sh
 
 # BENCHES
-function: setup rtl merged
+function: setup rtl layout merged
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 	@grep -E '^(slot|gain_v_per_pc|code_errors|residual_error_fc)' \
 	    $(BUILD)/signoff/channel.sim.function/spec/function/$(CORNER)/run.log
 
-bench: setup rtl merged
+bench: setup rtl layout merged
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
 tcl-test: setup
 	tclsh tests/all.tcl
 
-signoff: setup rtl merged
+signoff: setup rtl layout merged
 	bash scripts/signoff_all.sh
 
 test: tcl-test signoff
