@@ -38,8 +38,10 @@ select cell XCm
 move to [grid $cap_x]um [grid $cap_y]um
 lassign [select bbox] cap_left cap_bottom cap_right cap_top
 
-# bottom plate to the ibias spine on a Metal4 strap under the cap
-set strap_y [expr {$cap_bottom + 0.3}]
+# bottom plate to the ibias spine on a Metal4 strap under the cap. The Metal5 plate starts
+# 0.2 um above the cell's box, so the via sits 0.6 um in, clear of the plate's edge (M5.c1)
+# and below the MIM.
+set strap_y [expr {$cap_bottom + 0.6}]
 set ibias_x [dict get $spines ibias]
 cut via4 [expr {$cap_left + 2.0}] $strap_y
 via3 $ibias_x [expr {$height + 1.0}]
