@@ -81,7 +81,7 @@ flow: setup
 # BENCHES
 function: setup rtl layout merged
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
-	@grep -E '^(slot|gain_v_per_pc|code_errors|residual_error_fc)' \
+	@grep -E '^(slot [0-9]|gain_v_per_pc|code_errors|residual_error_fc)' \
 	    $(BUILD)/signoff/channel.sim.function/spec/function/$(CORNER)/run.log
 
 bench: setup rtl layout merged

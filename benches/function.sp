@@ -66,6 +66,11 @@ let code_errors = 0
 let worst = 0
 let out_lo = vout[0]
 let out_hi = vout[0]
+let out_k = vout[0]
+echo "slot 0: dark, out $&out_k V, the pedestal"
+let out_k = vout[1]
+let charge_k = charge[1]
+echo "slot 1: charge $&charge_k pC, out $&out_k V, the gain"
 let k = 2
 while k lt nslot
   let expected = k - 2

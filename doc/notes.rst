@@ -535,6 +535,45 @@ about 680 fF on the fold. The reset loop's margin fell from 55.7 deg on the sche
 above the 45 deg row but with little room. Folding the M1 array closer to its drain sink is the
 first lever if the hole mode costs margin.
 
+Preset offset of the drawn preamplifier
+---------------------------------------
+
+``pre - vbase`` at tick 2 (``baseline`` bench) rose with the drawn preamplifier from 9.0 mV at
+typ and 12.8 mV at fast_cold to 18.2 and 26.2 mV, against the project's 15 mV (the first
+``.ci/run`` with every block drawn). The schematic preamplifier with the other blocks drawn gives
+9.05 mV at typ, so the rise is the preamplifier's wiring. The offset is the charge that reaches
+``in`` after S1 opens, over Cf, and every fF that couples a moving node into ``in`` is worth
+about 1 mV per volt of swing. ``signoff sim`` of ``baseline`` at typ on copies of the merged
+netlist with groups of extracted capacitors left out gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Left out
+     - Offset at tick 2 (mV)
+   * - nothing (switches at the end of the input row)
+     - 16.3
+   * - every capacitor on ``in``
+     - 13.9
+   * - every capacitor on ``pre``
+     - 14.4
+   * - reset and switch lines onto the held gates and keepers
+     - 15.3
+   * - every capacitor on ``cf_plate``
+     - 16.5
+
+None alone closes the gap to the schematic, and left-out wiring is no design. Attempts:
+
+1. S1, S2 and S3 first stood after M1's ten units in the input row, with the tracks of ``in``
+   and ``pre`` side by side over the row (18 fF). Moved to the end of the row, with ``in``
+   between ``vdd`` and ``vbase``, the coupling fell to 6 fF and the offset to 16.3 mV at typ.
+   This layout is kept.
+2. The switch timing rows moved to the bottom, beside the switches, so that ``s1`` to ``s3``
+   and the delay line are short: 20.0 mV at typ. Taken back.
+
+A dummy switch on ``in`` driven in opposite phase, sized for the charge that S1 and the wiring
+leave, is the next attempt. Both rows stay in ``signoff/pending`` with their figures.
+
 Attempts on the follower's settling
 -----------------------------------
 

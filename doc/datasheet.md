@@ -257,10 +257,11 @@ the mean on the extracted core.
 
 | What | How | Result |
 |---|---|---|
-| sequencer | self-checking testbench around the model, every range, 3.6 and 5 pC, late comparator edges, back-to-back slots, slot falling while pumping, rst_n in a slot | 0 failures |
+| sequencer | self-checking testbench around the model, every range, 3.6 and 5 pC, late comparator edges, back-to-back slots, slot falling while pumping, rst_n in a slot, charge delivered over 0.3 to 2.4 us, a comparator that rises between the falling edge and the second sample | 0 failures |
 | reset | Icarus, every input unknown or toggling during reset | 0 unknown outputs |
 | sequencer flow | OpenROAD flow of the kit, slow and fast corners, 5 % derate, 5 MHz | setup slack 59.6 ns, hold slack 0.144 ns, 0 router violations |
-| core | DRC and LVS in sign-off, extraction by Magic | clean, matched |
+| drawn blocks | DRC and LVS of the core, preamplifier, sampler, follower and bias in sign-off, extraction by Magic, each block's own row on its extraction | clean, matched, rows met |
+| merged netlists | fingers of each extraction summed into the schematic's devices, each group within 1 % of the schematic's width or MIM area (`tcl/merge.tcl`) | every group matched |
 | planted faults | trim bits 1 and 2 swapped, one quantum 3 % small, a broken unit in the core, a sequencer that wraps past code 7 | all four caught |
 
 Open items stay in `signoff/pending` with their best figures.
