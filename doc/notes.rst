@@ -539,7 +539,7 @@ Preset offset of the drawn preamplifier
 ---------------------------------------
 
 ``pre - vbase`` at tick 2 (``baseline`` bench) rose with the drawn preamplifier from 9.0 mV at
-typ and 12.8 mV at fast_cold to 18.2 and 26.2 mV, against the project's 15 mV (the first
+typ and 12.8 mV at fast_cold to 18.2 and 26.2 mV, against the project's 15 mV (run G, the first
 ``.ci/run`` with every block drawn). The schematic preamplifier with the other blocks drawn gives
 9.05 mV at typ, so the rise is the preamplifier's wiring. The offset is the charge that reaches
 ``in`` after S1 opens, over Cf, and every fF that couples a moving node into ``in`` is worth
@@ -571,8 +571,11 @@ None alone closes the gap to the schematic, and left-out wiring is no design. At
 2. The switch timing rows moved to the bottom, beside the switches, so that ``s1`` to ``s3``
    and the delay line are short: 20.0 mV at typ. Taken back.
 
-A dummy switch on ``in`` driven in opposite phase, sized for the charge that S1 and the wiring
-leave, is the next attempt. Both rows stay in ``signoff/pending`` with their figures.
+3. A dummy NMOS of half S1's width on ``in``, source and drain both on ``in``, with its gate on
+   ``s1_b``. It turns on as S1 turns off and takes back the channel and overlap charge that S1
+   leaves on ``in``. ``signoff sim`` of ``baseline`` with it drawn: 3.7 mV at typ, 8.2 mV at
+   fast_cold, 1.4 mV at slow_hot and 0.2 mV at slow_cold, and ``preset_leak`` at fast_cold
+   0.12 fC. Kept; the README's run gives the figures of every corner.
 
 Attempts on the follower's settling
 -----------------------------------
