@@ -44,18 +44,22 @@ benches hold it high for 6 us and low for 2 us and read ``out`` at tick 28.5.
 Power at typical
 ----------------
 
-``power`` bench, typ, one slot with three quanta: 1.196 mW against 1.2 mW (run F of the
-README). The preamplifier takes 765 uA in its drain sink and 111 uA in its fold sink, M1 carries
-the difference less the 38 uA of the output branch, and the regulation 16 uA. The fold sink was
-raised from 100 uA to meet the full-scale design target (1.182 mW in run B). The follower runs
-at 20 uA from a 1 uA copy, because its 80 pF output capacitor limits its noise.
+``power`` bench, typ, one slot with three quanta, every block drawn: 1.144 mW against 1.2 mW
+and the project's 1.17 mW margin (run H). The drain sink runs at 145 times its 5 uA reference,
+about 725 uA (765 uA and 1.196 mW in run F), so that the second comparator of the hole mode fits.
+The fold sink takes 111 uA, M1 carries the difference less the 38 uA of the output branch, and
+the regulation 16 uA. The follower runs at 20 uA from a 1 uA copy, because its 80 pF output
+capacitor limits its noise.
 
 Noise at slow_hot
 -----------------
 
 ``noise`` bench, slow_hot, an estimate from ``.noise`` in the integrating state. The first
 column is the first landing (run A), the second the design of run B. With the fold sink at
-111 uA, run F gives 411.3 e in all (fold sink 105.5 e), and the other terms as in run B.
+111 uA, run F gives 411.3 e in all (fold sink 105.5 e), and the other terms as in run B. With
+every block drawn and the drain sink at 725 uA, run H gives 424.6 e: M1 234.1 e, drain sink
+148.4 e, fold sink 112.0 e, front end 336.3 e, follower at ``out`` 151.2 e and bypass remainder
+148.8 e. The records of run H are in ``doc/records/noise.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +113,9 @@ CPU time of a whole run
 -----------------------
 
 ``scripts/bench_times.py`` prints the time of every bench after each configuration, summed over
-its runs. Each ngspice run has one thread, so the time of a run is its CPU time. Run F is
-``.ci/run`` on a clean clone on 8 cores with nothing else running:
+its runs. Each ngspice run has one thread, so the time of a run is its CPU time. Run H is
+``.ci/run`` on a clean clone on 8 cores, with every block drawn and extracted. The transfer and
+trim records ran beside it for about six minutes near the end of the channel's run.
 
 .. list-table::
    :header-rows: 1
@@ -120,70 +125,79 @@ its runs. Each ngspice run has one thread, so the time of a run is its CPU time.
      - CPU (min)
    * - trim (four ramps a sample)
      - 32
-     - 56.0
-   * - function (reltol 1e-4)
+     - 88.0
+   * - function
      - 4
-     - 43.8
+     - 66.4
    * - linearity
      - 4
-     - 26.6
+     - 35.2
+   * - slow_charge
+     - 4
+     - 33.6
    * - trim_dac
      - 4
-     - 9.7
+     - 12.9
+   * - model (block benches, four channel slots, model sweeps)
+     - 1
+     - 9.2
    * - preset
      - 4
-     - 8.5
+     - 9.3
    * - overrange
      - 2
-     - 7.5
-   * - model (block benches, three channel slots, model sweeps)
-     - 1
-     - 6.1
-   * - quanta, extracted core
-     - 40
-     - 5.0
+     - 8.9
    * - full_scale
      - 4
-     - 4.9
+     - 8.2
+   * - quanta, extracted core
+     - 40
+     - 7.8
    * - baseline
      - 14
-     - 4.3
+     - 5.7
    * - follower
      - 16
-     - 3.0
+     - 4.0
    * - flow (OpenROAD, one thread)
      - 1
-     - 2.3
+     - 3.0
    * - noise, power, preamp_op, stability
      - 8
-     - 4.5
+     - 5.7
    * - logic (Icarus)
      - 1
      - 0.1
    * - channel, all benches
      - 
-     - 182.0
-   * - planted faults: trim_dac at every corner, model, logic
-     - 6
-     - 13.8
-   * - core: DRC, LVS, extraction and quanta on its own
-     - 40
-     - about 7.5
-   * - whole run
+     - 297.8
+   * - planted faults in the channel configuration (wall time)
+     - 3
+     - 9.4
+   * - core, preamplifier, sampler, follower and bias configurations (wall time)
      - 
-     - about 203
+     - about 6
+   * - whole run (user CPU time of ``.ci/run``)
+     - 
+     - 334
 
-``.ci/run`` took 1825 s in run F (1850 s and about 213 CPU minutes in run E, the same design).
-The function bench is the largest single run (11.7 minutes at fast_cold), so the wall time is
-set by the four function runs and the trim samples packed around them. The times are wall
-times of single-threaded runs, so they move by some percent from run to run.
+The channel's run took 2924 s and ``.ci/run`` 3220 s. The longest single runs are the function bench (17.6 minutes at
+its slowest corner) and the slow-charge bench (9.3 minutes), so the wall time is set by the
+four function runs and the trim samples packed around them. Against run F (203 CPU minutes,
+1825 s), every channel bench now simulates four drawn blocks with their extracted capacitance,
+which made the function bench about 1.5 times slower, and the slow-charge bench is new. The
+30-minute aim on 8 cores is therefore missed, and ``.ci/run`` stays inside the 120-minute bound.
+Meeting the aim would take about 60 CPU minutes off the channel: the trim search over fewer
+samples or shorter ramps, and the function and linearity benches on fewer slots, each of which
+needs its row's coverage argued again. The times are wall times of single-threaded runs, so
+they move by some percent from run to run.
 
 Full-scale timing
 -----------------
 
-``full_scale`` bench, run F, every corner: code 7 at the clock edge and at the worst phase,
-whose crossing lands 5 ns after a falling edge. The worst phase settles to 1 % of 0.44 pC in
-1.75 to 1.76 us against 2.0 us and the design target of 1.8 us. The seventh quantum ends the
+``full_scale`` bench, run H, every corner, every block drawn: code 7 at the clock edge and at the
+worst phase, whose crossing lands 5 ns after a falling edge. Settling to 1 % of 0.44 pC takes
+1.61 to 1.76 us over the eight runs, against 2.0 us and the design target of 1.8 us. The seventh quantum ends the
 pumping and opens the bypass on its own edge. The bypass then drags the sampler plate down with
 ``pre``, and the downward slew of ``pre`` is set by the fold sink less the output branch, about
 73 uA with the fold sink at 111 uA (1.82 us at fast_cold at 100 uA in run B).

@@ -42,13 +42,13 @@ From left to right: core, preamplifier, sampler, follower and bias, at one scale
 | Block | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | core (pump and discriminator) | 279.1 | 105.8 | 29,511 |
-| preamplifier | 233.1 | 340.4 | 79,367 |
+| preamplifier | 233.4 | 340.8 | 79,553 |
 | sampler | 272.3 | 317.3 | 86,401 |
 | follower | 312.0 | 315.5 | 98,426 |
 | bias | 86.4 | 64.6 | 5,578 |
-| channel, sum of the blocks | | | 299,283 |
+| channel, sum of the blocks | | | 299,469 |
 
-The areas are the bounding boxes that `signoff run` reports for each block (`area_um2`, run G).
+The areas are the bounding boxes that `signoff run` reports for each block (`area_um2`, run H).
 The channel's figure is the sum of the five blocks. The blocks are not yet assembled into one
 cell, so the channel's own wiring and any spacing between the blocks come on top of it. Most of
 the area is MIM capacitance: Cc and Cg (80 pF) in the sampler, the follower's 80 pF output
@@ -121,29 +121,31 @@ that ends while the pump is running stops the pump at once, and the next slot st
 
 ## Results
 
-Every figure below comes from run F (`.ci/run` on a clean clone of commit c6a369c, with `signoff
-run` on the channel and the core), and names its source. "Schematic" means the bias,
-preamplifier, sampler and follower as SPICE subcircuits with estimated wire loads, with the
-drawn core simulated as its extracted netlist. "Extracted" is the core alone. "Model" is the
-real-number model with the parameters that its bench measured at typical.
+Every figure below comes from run H (`.ci/run` on a clean clone of commit 7583de9, with `signoff
+run` on the channel and on each drawn block), and gives the worst over the corners and samples
+that the row runs, with where it lies. Every analog block is drawn and simulated extracted: the
+core from Magic's own netlist, the preamplifier, sampler, follower and bias from their
+extraction with the fingers merged into the schematic's devices and every extracted capacitor
+kept. "Model" is the real-number model with the parameters that its bench measured at typical.
 
-| Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
-|---|---|---|---|---|---|---|
-| wrong codes, one charge in each range | 0 | 0 | 0 | 0 | 0 | schematic |
-| read-back error, code x 0.4375 pC + residual (fC) | 35 | 2.34 | 3.42 | 2.89 | 1.87 | schematic |
-| code for 3.5 pC | 7 | 7 | 7 | 7 | 7 | schematic |
-| settling of 3.5 pC to 1 % of 0.44 pC, worst phase (us) | 2.0 (target 1.8) | 1.75 | 1.76 | 1.76 | 1.75 | schematic |
-| residual nonlinearity, 0 to 0.44 pC (% of 0.44 pC) | 1.0 | 0.044 | 0.019 | 0.010 | 0.052 | schematic |
-| ENC, 15 pF, 4 us CDS window (e rms, estimate) | 500 | | 411 | | | schematic |
-| quantum against the mean of seven, 10 samples (%) | 1.0 | 0.33 | 0.33 | 0.33 | 0.33 | extracted |
-| threshold after trim against 0.49 pC, 16 samples (fC) | 12 | | 5.35 | 3.10 | | schematic |
-| trim step (fC) | 20 | 11.7 | 12.5 | 9.4 | 10.3 | schematic |
-| power (mW) | 1.2 | 1.196 | | | | schematic |
-| phase margin, smallest of four loops (deg) | 45 | 54.2 | 54.0 | 56.7 | 55.0 | schematic |
-| model against transistors, residual (% of its range) | 1.0 | 0.28 | | | | model and schematic |
-| step of the transfer at a range edge (fC) | 4.4 | 0.67 | | | | model |
-| pre after preset, against vbase (mV) | 15 | 9.0 | 5.9 | 5.7 | 12.8 | schematic |
-| out at s = 0 and 0.30 V, both ends of supply and temperature (V) | 0.35 to 0.85 | 0.438 to 0.779 | 0.492 to 0.832 | 0.492 to 0.832 | 0.383 to 0.724 | schematic |
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| wrong codes, one charge in each range | 0 | 0 | every corner |
+| read-back error, code x 0.4375 pC + residual (fC) | 35 | 5.38 | slow_cold |
+| code for 3.5 pC | 7 | 7 | every corner |
+| settling of 3.5 pC to 1 % of 0.44 pC, worst phase (us) | 2.0 (target 1.8) | 1.76 | slow_cold |
+| charge over 0.3 to 1.5 us: wrong codes, ovf, read-back error (fC) | 0, 0, 35 | 0, 0, 1.48 | every corner |
+| residual nonlinearity, 0 to 0.44 pC (% of 0.44 pC) | 1.0 | 0.037 | fast_cold |
+| ENC, 15 pF, 4 us CDS window (e rms, estimate) | 500 | 424.6 | slow_hot |
+| quantum against the mean of seven, 10 samples a corner (%) | 1.0 | 0.33 | typ |
+| threshold after trim against 0.49 pC, 16 samples (fC) | 12 | 5.37 | slow_hot |
+| trim step (fC) | 20 | 12.8 | slow_hot |
+| power (mW) | 1.2 | 1.144 | typ |
+| phase margin, smallest of four loops (deg) | 45 | 46.3 | typ (46.3 to 49.0) |
+| model against transistors, residual (% of its range) | 1.0 | 0.28 | typ |
+| step of the transfer at a range edge (fC) | 4.4 | 1.09 | typ, model |
+| pre after preset, against vbase (mV) | 15 | 8.2 | fast_cold (0.2 to 8.2) |
+| out at s = 0 and 0.30 V, both ends of supply and temperature (V) | 0.35 to 0.85 | 0.383 to 0.832 | ff at 1.08 V and 60 C, ss at 1.32 V and -20 C |
 
 The sequencer's figures are in the verification table below. Not met: the plan's 400 ns
 settling of the follower (3.1 us at slow_hot today) and the preamplifier's 30 mV headroom at
@@ -163,21 +165,21 @@ stays above 73 dB.
 
 The transfer of the model across the eight ranges, in steps of 2 fC from 0 to 3.6 pC, is
 recorded in `doc/records/transfer.csv` by `make transfer` with the parameters that the model
-bench measured in run F. The read-back error stays within 0.61 fC, and the largest
-nonlinearity of any range is 0.059 % of 0.44 pC. Both are at 0.488 pC, a charge that reaches the
-threshold only through the leakage and so sends its first quantum late. Its residual has less
-time to settle and reads 0.23 fC above those of its neighbours. The model's only curvature is the follower's, so it
-says nothing of the preamplifier's own nonlinearity, which the transistor benches measure.
-Each range edge moves the read-back by at most 0.67 fC, so the quanta join without a visible
-step.
+bench measured in run H. The read-back error stays within 0.79 fC, and the largest
+nonlinearity of any range is 0.091 % of 0.44 pC, in range 1. Both come from the charges just
+above the threshold (0.508 pC is the worst), which reach it only late and send their first
+quantum late, so that their residual has less time to settle. The model's only curvature is the
+follower's, so it says nothing of the preamplifier's own nonlinearity, which the transistor
+benches measure. Each range edge moves the read-back by at most 0.75 fC, so the quanta join
+without a visible step.
 
 ### Residual nonlinearity
 
 ![linearity](linearity.png)
 
 Twelve charges from 0 to 0.44 pC, read at `out` on transistors at each corner, against a line
-fitted to each corner's points. The deviation stays within 0.23 fC, which is 0.052 % of
-0.44 pC against the specification's 1 % (and its 0.5 % stretch).
+fitted to each corner's points, in run H. The deviation stays within 0.037 % of
+0.44 pC (0.16 fC) against the specification's 1 % (and its 0.5 % stretch).
 
 ## Noise
 
@@ -187,7 +189,8 @@ The noise is an estimate, because ngspice has no periodic noise analysis and its
 silent in transient. The `.noise` spectrum of the channel in its integrating state is weighted
 by the CDS transfer 4 sin^2(pi f T) with T = 4 us and by the sampler's RC, and the kT/C of both
 samples, the leakage shot noise and the follower's noise at `out` are added in quadrature. The
-estimate at slow_hot is 411 e rms, against 500 e rms.
+estimate at slow_hot is 424.6 e rms with every block drawn (run H), against 500 e rms and the
+project's 450 e aim.
 
 The estimate leaves out:
 - the noise of the switches while they move, and the charge they inject, which the pedestal of a
@@ -198,9 +201,10 @@ The estimate leaves out:
 
 ## Power
 
-1.196 mW at typical and 1.2 V over one slot with three quanta, from every supply and
-reference (`power` bench, run F). By the design's branch currents, not by a measurement, the
-preamplifier takes about 0.88 mA of it, the discriminator about 20 uA, the follower 21 uA and
+1.144 mW at typical and 1.2 V over one slot with three quanta, from every supply and
+reference, with every block drawn (`power` bench, run H), against 1.2 mW and the project's
+1.17 mW margin for the hole mode's second comparator. By the design's branch currents, not by a
+measurement, the preamplifier takes about 0.85 mA of it, the discriminator about 20 uA, the follower 21 uA and
 the bias branches about 15 uA.
 
 ## Threshold trim
@@ -226,24 +230,23 @@ The search runs as follows:
    of 490 fC, walking on while both lie on one side.
 5. Keep the code whose firing charge is nearer to 490 fC.
 
-A channel needs at least four firing charges. In run F the trim step is 11.7 fC at typical and
-12.5 fC at worst (slow_hot), and codes 0 and 7 fire at 456.6 and 534.1 fC at typical
-(`trim_dac` bench), so the range covers three sigma of the preamplifier's and comparator's
-offset.
+A channel needs at least four firing charges. In run H the trim step is 12.0 fC at typical and
+12.8 fC at worst (slow_hot), and codes 0 and 7 fire 79.4 fC apart at typical (`trim_dac`
+bench), so the range covers three sigma of the preamplifier's and comparator's offset.
 
 `make trim-record` runs the same procedure on the model over 300 mismatch samples, each a
 threshold offset drawn with a sigma of 3 mV (the discriminator's design bound, above the 1.8 fC
 spread of the firing charge over 16 transistor samples) from a fixed seed. The record is
-`doc/records/trim_model.csv`. With the parameters of run F, every one of the 300 searches ends
-on a code, and the largest error after trim is 5.35 fC.
+`doc/records/trim_model.csv`. With the parameters of run H, every one of the 300 searches ends
+on a code, and the largest error after trim is 5.37 fC.
 
 ## Offsets after trim
 
 The threshold offset is stated after trim. Over 16 mismatch samples at each of slow_cold and
-slow_hot, the trimmed firing charge lies within 5.35 fC of 0.49 pC, against 12 fC, and 0.49 pC
-lies between 0.34 and 0.51 of the way from the firing charge of code 0 to that of code 7 (mean
-and 3 sigma). Before trim, the preset leaves `pre` 12.8 mV above vbase at worst and the
-mismatch spread of that offset is below 1 mV.
+slow_hot, the trimmed firing charge lies within 5.37 fC of 0.49 pC, against 12 fC, and 0.49 pC
+stays inside the trim range at mean and 3 sigma, 0.051 of the way from code 0's firing charge at
+worst (slow_cold, run H). Before trim, the preset leaves `pre` 8.2 mV above vbase at worst
+(fast_cold) and the mismatch spread of that offset is below 0.3 mV over 10 samples at typ.
 
 ## Gain calibration
 
