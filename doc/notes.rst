@@ -449,8 +449,8 @@ Power margin
 1.196 mW against the 1.2 mW row left no room for the wiring or for the second comparator of the
 hole mode. XMdrain_ref went from 4.9 to 5.2 um, so the drain sink runs at 145 times its 5 uA
 reference, about 725 uA against 765 uA. ``signoff sim`` of ``power`` at typ on the schematic gave
-1.141 mW, and ``noise`` at slow_hot 414.5 e. With every block drawn and merged the same benches
-gave 1.144 mW and 425.4 e, and ``full_scale`` at slow_cold 1.762 us against the 1.8 us target.
+1.141 mW, and ``noise`` at slow_hot 414.5 e. With every block drawn, run H gives 1.144 mW,
+424.6 e, and 1.762 us for ``full_scale`` at slow_cold against the 1.8 us target.
 
 A late charge in the model
 --------------------------
@@ -531,7 +531,7 @@ Reset-loop margin of the drawn preamplifier
 The wire loads of the schematic put 60 fF on M1's drain and 40 fF on the fold. Extracted, the
 three rows of M1 units and the drain sink put about 820 fF on M1's drain, and the fold sink
 about 680 fF on the fold. The reset loop's margin fell from 55.7 deg on the schematic to
-46.3 deg at typ (46.3 to 49.1 deg over the corners in ``signoff run`` of the preamplifier),
+46.3 deg at typ (46.3 to 49.0 deg over the corners in run H),
 above the 45 deg row but with little room. Folding the M1 array closer to its drain sink is the
 first lever if the hole mode costs margin.
 

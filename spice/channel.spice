@@ -15,6 +15,8 @@ xsampler pre s vbase track park bypass clamp vdd vss sampler
 xfollower s out bp_fol vdd vss follower
 
 * WIRE LOADS
+* Estimates on the nets between blocks, which no layout holds until the channel is assembled.
+* The blocks' own wiring comes from their extraction.
 Cw_in in vss 300f
 Cw_pre pre vss 60f
 Cw_comp comp vss 10f
