@@ -15,7 +15,7 @@ Cvb vbase 0 100n
 * The 1 GOhm path and the current source close the loop at DC only.
 vrst rst_src 0 0
 Rrst rst_src rst 500
-xpre in pre vbase rst bn bp vdd 0 preamp
+xpre in pre vbase rst 0 bn bp vdd 0 preamp
 Rdc pre in 1G noisy=0
 ipos in 0 0
 Rdet in det 50

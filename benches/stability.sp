@@ -27,7 +27,7 @@ Rcal cal_src cal 50
 * The 1 GOhm path and the current source only hold the operating point.
 vrst_i rst_i_src 0 0
 Rrst_i rst_i_src rst_i 500
-xpre_i in_i pre_i vbase_i rst_i bn_i bp_i vdd_i 0 preamp
+xpre_i in_i pre_i vbase_i rst_i 0 bn_i bp_i vdd_i 0 preamp
 Rdc_i pre_i in_i 1G noisy=0
 ipos in_i 0 0
 Rdet_i in_i det_i 50
@@ -56,7 +56,7 @@ icascode_i 0 xpre_i.cascode_n dc 0 ac 0
 * Track is off while S1 is closed, so the sampler leaves only its resistor and switch junctions.
 vrst_r rst_r_src 0 {vdd}
 Rrst_r rst_r_src rst_r 500
-xpre_r in_r pre_r vbase_r rst_r bn_r bp_r vdd_r 0 preamp
+xpre_r in_r pre_r vbase_r rst_r 0 bn_r bp_r vdd_r 0 preamp
 Rdc_r pre_r in_r 1G noisy=0
 Rdet_r in_r det_r 50
 Cdet_r det_r 0 15p

@@ -1,5 +1,5 @@
 * Source follower to the ADC
-.subckt follower s out bp vdd vss
+.subckt follower s out bp settle vdd vss
 
 * REFERENCE
 XMr          bp bp vdd vdd sg13_hv_pmos w=10u l=4u ng=1             ; 1 uA diode, one unit of XMs
@@ -13,6 +13,11 @@ XMkeep       bp_filt keep_gate bp vss sg13_lv_nmos w=0.15u l=15u ng=1 ; about 0.
 XMkeep_ref   keep_gate keep_gate bp vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMkeep, sets its gate
 XMkeep_bias  keep_gate bp vdd vdd sg13_hv_pmos w=0.5u l=12u ng=1     ; 20 nA
 XCbp         bp_filt vdd cap_cmim w=57.5u l=57.5u m=4                ; 20 pF, corner near 30 Hz; four units because one MIM may not exceed 5625 um2
+
+* POWER-ON SETTLE
+* XCbp starts at vdd, and the keeper alone takes about 0.2 s to pull it down to bp. While rst_n
+* is low the switch ties bp_filt to bp, and the 1 uA of the bias copy discharges XCbp.
+XMsettle     bp_filt settle bp vss sg13_lv_nmos w=1u l=0.5u ng=1     ; long for little charge left on XCbp
 
 * CURRENT SOURCE
 XMs          out bp_filt vdd vdd sg13_hv_pmos w=10u l=4u ng=1 m=22    ; 20 uA, 22 units of XMr, keeps bp above 0.18 V at 1.08 V for xbias

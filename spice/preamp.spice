@@ -1,11 +1,11 @@
 * Charge preamplifier
-.subckt preamp in pre vbase rst bn bp vdd vss
+.subckt preamp in pre vbase rst settle bn bp vdd vss
 
 * INPUT
 * Wide devices are written as the units that would be drawn, each with its own taps. A single
 * wide instance puts the whole body network in one resistor and overstates its noise.
 XM1       m1_drain in vdd vdd sg13_hv_pmos w=100u l=0.45u ng=10 m=30  ; flicker area and 12 mS, 30 units of 10 um fingers
-XMcascode fold vss m1_drain vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=5    ; 45 uA in weak inversion, small for little capacitance on the fold and m1_drain
+XMcascode fold vss m1_drain vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=5    ; CASCODE_CURRENT in weak inversion, small for little capacitance on the fold and m1_drain
 
 * DRAIN SINK
 * Most of M1's current leaves at its drain, where there is room for a sink out of the fold's
@@ -27,6 +27,8 @@ XMboost        pre boost_gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; as the
 * SINK BIAS
 * Both sink gates are held on their capacitors through the slot and refreshed during reset, so the
 * noise of the bias pins never reaches the sinks. The keepers only define the DC levels.
+* From cold supplies a keeper takes milliseconds to charge its hold, so while rst_n is low a
+* settle switch beside each keeper ties the held gate to its reference.
 XMsink_ref       bn bn vss vss sg13_hv_nmos w=16.6u l=2u ng=2                ; takes the 5 uA of bn for the keeper and clamp biases
 XMdrain_ref      drain_ref drain_ref vss vss sg13_hv_nmos w=5.2u l=3u ng=1   ; XMdrain_sink over 145, sets the power margin
 XMdrain_ref_bias drain_ref bp vdd vdd sg13_hv_pmos w=80u l=1u ng=8          ; 5 uA
@@ -35,6 +37,7 @@ XMsink_keep      sink_gate sink_keep_gate drain_ref drain_ref sg13_lv_pmos w=0.1
 XMsink_keep_ref  sink_keep_gate sink_keep_gate drain_ref drain_ref sg13_lv_pmos w=20u l=0.5u ng=2 ; 4000 x XMsink_keep, sets its gate
 XMsink_keep_bias sink_keep_gate bn vss vss sg13_hv_nmos w=1.6u l=20u ng=1    ; 50 nA
 XCsink           sink_gate vss cap_cmim w=28.75u l=28.75u m=16               ; 20 pF, keeps the keeper noise below the slot band; 4 by 4 units within the largest MIM plate
+XMsink_settle    sink_gate settle drain_ref vss sg13_lv_nmos w=1u l=0.5u ng=1 ; power-on, charges XCsink from the 5 uA of drain_ref
 
 XMfold_ref       fold_ref fold_ref vss vss sg13_hv_nmos w=65u l=1u ng=7      ; XMsink over 44.6, the full-scale settling needs the downward slew of pre at 111 uA
 XMfold_ref_bias  fold_ref bp vdd vdd sg13_hv_pmos w=40u l=1u ng=4           ; 2.5 uA
@@ -43,6 +46,7 @@ XMfold_keep      fold_gate fold_keep_gate fold_ref vss sg13_lv_nmos w=0.15u l=15
 XMfold_keep_ref  fold_keep_gate fold_keep_gate fold_ref vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMfold_keep, sets its gate
 XMfold_keep_bias fold_keep_gate bp vdd vdd sg13_hv_pmos w=0.8u l=1u ng=1    ; 50 nA
 XCfold           fold_gate vss cap_cmim w=28.75u l=28.75u m=16               ; 20 pF, as XCsink
+XMfold_settle    fold_gate settle fold_ref vss sg13_lv_nmos w=1u l=0.5u ng=1 ; power-on, charges XCfold from the 2.5 uA of fold_ref
 
 * LOAD BIAS
 XMload_ref       bp bp vdd vdd sg13_hv_pmos w=80u l=1u ng=8                  ; 5 uA diode, weak inversion
@@ -50,6 +54,7 @@ XMload_keep      load_gate load_keep_gate bp vss sg13_lv_nmos w=0.15u l=15u ng=1
 XMload_keep_ref  load_keep_gate load_keep_gate bp vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMload_keep, sets its gate
 XMload_keep_bias load_keep_gate bp vdd vdd sg13_hv_pmos w=0.8u l=1u ng=1    ; 50 nA
 XCload           load_gate vss cap_cmim w=27.335u l=27.335u m=9              ; 10 pF, 3 by 3 units
+XMload_settle    load_gate settle bp vss sg13_lv_nmos w=1u l=0.5u ng=1       ; power-on, the diode XMload_ref charges XCload
 
 * FOLD TARGET
 XMtarget          target_raw bp vdd vdd sg13_hv_pmos w=40u l=1u ng=4         ; 2.5 uA
@@ -58,6 +63,7 @@ XMtarget_keep     target target_keep_gate target_raw vss sg13_lv_nmos w=0.15u l=
 XMtarget_keep_ref target_keep_gate target_keep_gate target_raw vss sg13_lv_nmos w=20u l=0.5u ng=2 ; 4000 x XMtarget_keep, sets its gate
 XMtarget_keep_bias target_keep_gate bp vdd vdd sg13_hv_pmos w=0.8u l=1u ng=1 ; 50 nA
 XCtarget          target vss cap_cmim w=29u l=29u m=4                        ; 5 pF, 2 by 2 units
+XMtarget_settle   target settle target_raw vss sg13_lv_nmos w=1u l=0.5u ng=1 ; power-on, long for little charge left on XCtarget
 
 * CASCODE REGULATION
 * The amplifier holds the fold node on target and multiplies the output resistance of XMcascode_n.

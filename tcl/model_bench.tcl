@@ -149,7 +149,7 @@ proc ::ludex::model_bench::front_end {} {
 .include [file join $::root benches board.spice]
 .param trim_code0=0 trim_code1=0 trim_code2=1
 xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
-+ reset park track bypass clamp pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
++ reset park track bypass clamp 0 pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
 Vreset_src reset_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rreset reset_drive reset 200
 Vpark_src park_drive 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
@@ -221,7 +221,7 @@ proc ::ludex::model_bench::input_capacitance {} {
 .include [file join $::root benches board.spice]
 .param trim_code0=0 trim_code1=0 trim_code2=1
 xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
-+ reset park track bypass clamp pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
++ reset park track bypass clamp 0 pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
 Rreset reset 0 200
 Rpark park 0 200
 Vtrack_src track_drive 0 {vdd}
@@ -276,7 +276,7 @@ proc ::ludex::model_bench::sampler {} {
     set text "[head {model: sampler}]
 .param trim_code0=0 trim_code1=0 trim_code2=1
 xsampler pre s vbase track park bypass clamp vdd 0 sampler
-xfollower s out bp_fol vdd 0 follower
+xfollower s out bp_fol 0 vdd 0 follower
 Cadc out 0 10p
 [board]
 Vpre_src pre_drive 0 pwl(0 0.31 1.5u 0.31 1.501u 0.41 3u 0.41 3.001u 0.61 7.5u 0.61 7.501u 0.81)
@@ -329,7 +329,7 @@ echo \"result s_hold \$&s_hold\"
 proc ::ludex::model_bench::follower {} {
     set text "[head {model: follower}]
 .param trim_code0=0 trim_code1=0 trim_code2=1
-xfollower s out bp_fol vdd 0 follower
+xfollower s out bp_fol 0 vdd 0 follower
 Cadc out 0 10p
 [board]
 Vs_src s_drive 0 dc 0 pwl(0 0 1u 0 1.001u 0.02 5u 0.02 5.001u 0.3)

@@ -71,7 +71,7 @@ echo "result cg $&cg"
 .param leakage=0
 
 xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
-+ reset park track bypass clamp pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
++ reset park track bypass clamp 0 pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
 @SOURCES@
 Rpump0 pump0 0 200
 Rpump1 pump1 0 200

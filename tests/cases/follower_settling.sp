@@ -10,7 +10,7 @@ Ibias_sink ibias 0 10u
 
 * BLOCKS
 xbias ibias bn_pre bp_pre bn_disc bp_fol vdd_bias 0 bias
-xfollower s out bp_fol vdd_follower 0 follower
+xfollower s out bp_fol 0 vdd_follower 0 follower
 Cadc out 0 10p
 
 * BIAS LOADS
