@@ -1,36 +1,42 @@
 * Board around one channel: supplies, references, clock, detector, ADC load.
 * Decks place the channel and add the slot, rst_n and charge stimuli.
 
+* POWER-UP
+* Supplies, references, ibias and the trim pins start at ramp_from times their values and reach
+* them at ramp_time. At the default of 1 they are steady, and the deck starts from the DC
+* operating point. The clock runs from clock_start.
+.param ramp_from=1 ramp_time=10u clock_start=0
+
 * SUPPLY
-Vsupply vdd_board 0 {vdd}
+Vsupply vdd_board 0 pwl(0 {ramp_from*vdd} {ramp_time} {vdd})
 Rsupply vdd_board vdd 0.2
 Csupply vdd 0 100n
 
 * REFERENCES
-Vph_src vph_board 0 2.0
+Vph_src vph_board 0 pwl(0 {ramp_from*2.0} {ramp_time} 2.0)
 Rph vph_board vph 100
 Cph vph 0 10n
 Vpl_src vpl_board 0 0
 Rpl vpl_board vpl 100
 Cpl vpl 0 10n
-Vbase_src vbase_board 0 0.30
+Vbase_src vbase_board 0 pwl(0 {ramp_from*0.30} {ramp_time} 0.30)
 Rbase vbase_board vbase 100
 Cbase vbase 0 10n
-Vthr_src vthr_board 0 0.79
+Vthr_src vthr_board 0 pwl(0 {ramp_from*0.79} {ramp_time} 0.79)
 Rthr vthr_board vthr 100
 Cthr vthr 0 10n
-Ibias_sink ibias 0 10u
+Ibias_sink ibias 0 pwl(0 {ramp_from*10u} {ramp_time} 10u)
 
 * CLOCK
-Vclk_src clk_board 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+Vclk_src clk_board 0 pulse(0 {vdd} {clock_start} 1n 1n 99n 200n)
 Rclk clk_board clk 50
 
 * TRIM
-Vtrim0 trim0_board 0 {trim_code0*vdd}
+Vtrim0 trim0_board 0 pwl(0 {ramp_from*trim_code0*vdd} {ramp_time} {trim_code0*vdd})
 Rtrim0 trim0_board trim0 1k
-Vtrim1 trim1_board 0 {trim_code1*vdd}
+Vtrim1 trim1_board 0 pwl(0 {ramp_from*trim_code1*vdd} {ramp_time} {trim_code1*vdd})
 Rtrim1 trim1_board trim1 1k
-Vtrim2 trim2_board 0 {trim_code2*vdd}
+Vtrim2 trim2_board 0 pwl(0 {ramp_from*trim_code2*vdd} {ramp_time} {trim_code2*vdd})
 Rtrim2 trim2_board trim2 1k
 
 * DETECTOR
