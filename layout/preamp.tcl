@@ -93,7 +93,10 @@ proc narrow_terminals {name bbox width} {
 
 # DEVICE ROWS
 # M1, the drain sink and the fold sink are arrays of units, each unit in its own ring. The
-# input rows sit at the bottom with the preset switches, so that in stays short.
+# input rows sit at the bottom with the preset switches, so that in stays short. Each settle
+# switch sits beside the reference or keeper that it ties its held gate to. The switches come
+# early in their rows, so that the settle tracks lie beside vss and its spine between bn and
+# drain_ref, away from in and pre.
 load preamp
 set regulation_pair [list {*}[unit_array XMregulation 0 1] {*}[unit_array XMreference 0 2] {*}[unit_array XMregulation 1 1]]
 set rows [list \
@@ -108,9 +111,10 @@ set rows [list \
     [list {*}[unit_array XMcascode_n 0 4] {*}[unit_array XMload 0 9]] \
     [list [unit XMboost_mirror] [unit XMboost] {*}[unit_array XMtail 0 4] {*}$regulation_pair \
         [unit XMmirror] [unit XMmirror_out] [unit XMclamp]] \
-    [list [unit XMsink_ref] [unit XMdrain_ref] [unit XMsink_keep_bias] [unit XMfold_ref] \
-        [unit XMfold_hold] [unit XMfold_keep] [unit XMfold_keep_ref]] \
-    [list [unit XMload_keep] [unit XMload_keep_ref] [unit XMtarget_keep] [unit XMtarget_keep_ref] \
+    [list [unit XMsink_ref] [unit XMsink_settle] [unit XMdrain_ref] [unit XMsink_keep_bias] \
+        [unit XMfold_ref] [unit XMfold_hold] [unit XMfold_settle] [unit XMfold_keep] [unit XMfold_keep_ref]] \
+    [list [unit XMload_settle] [unit XMload_keep] [unit XMload_keep_ref] [unit XMtarget_settle] \
+        [unit XMtarget_keep] [unit XMtarget_keep_ref] \
         [unit XMinput_n] [unit XMbuffer_n] [unit XMdelay1a_n] [unit XMdelay1b_n] [unit XMdelay2a_n] \
         [unit XMdelay2b_n] [unit XMdelay3a_n] [unit XMdelay3b_n]] \
     [list [unit XMs1_nand_na] [unit XMs1_nand_nb] [unit XMs1_driver_n] [unit XMs2_nand_na] \
@@ -125,7 +129,7 @@ set rows [list \
         [unit XMs3_nor_pa] [unit XMs3_nor_pb] [unit XMs3_inverter_p]] \
 ]
 
-set ports {in pre vbase rst bn bp vdd vss}
+set ports {in pre vbase rst settle bn bp vdd vss}
 set plate_nets {sink_gate fold_gate load_gate target cascode_n cf_plate target_raw}
 # Narrow devices go through narrow_terminals, two PMOS on different wells are 2 um apart, and
 # port spines run down to the bottom edge only. The row bodies are kept, because Metal4 carries
