@@ -860,3 +860,13 @@ sum in the first table, 28.9 mV at ff and 29.1 mV at fs at 1.08 V and 60 C. Clos
 saturation voltages in XMsink and XMcascode_n, or more room below ``pre`` at vbase. The
 regulation amplifier's mirror and the clamp should be revisited with that change, because they
 decide whether the fold follows any target at the fast corners.
+
+Settle switches in the preamplifier layout
+------------------------------------------
+
+We drew the four settle switches into the bias rows beside the devices that they serve: the sink
+switch between XMsink_ref and XMdrain_ref, the fold switch after XMfold_hold, and the load and
+target switches beside their keepers. They come early in their rows, so that the settle tracks
+lie beside vss and the settle spine lies between bn and drain_ref. The block grew 2.4 um in height
+(80,113 um2). DRC and LVS passed on the first draw. The only failure we met was the lock check,
+because signoff/channel.limits.toml lacked the start-up rows that the lock now holds.
