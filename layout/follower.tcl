@@ -76,10 +76,11 @@ for {set k 1} {$k <= 12} {incr k} {
 # of its source and drain contacts (M1.b).
 set keeper_row {
     {XMkeep sg13_lv_nmos {w 0.15 l 15 nf 1 guard 0 conn_gates 0} {bp_filt keep_gate bp vss}}
+    {XMsettle sg13_lv_nmos {w 1 l 0.5 nf 1} {bp_filt settle bp vss}}
     {XMkeep_ref sg13_lv_nmos {w 10 l 0.5 nf 2} {keep_gate keep_gate bp vss}}
     {XMkeep_bias sg13_hv_pmos {w 0.5 l 12 nf 1} {keep_gate bp vdd vdd}}
 }
-set block [draw_block [list $follower_row $keeper_row $source_row] {s out bp vdd vss}]
+set block [draw_block [list $follower_row $keeper_row $source_row] {s out bp settle vdd vss}]
 lassign $block block_box height spines
 
 # CAPACITORS
@@ -120,7 +121,7 @@ foreach {net fx kind} $feeds {
 }
 
 # PINS
-foreach net {s out bp vdd vss} {
+foreach net {s out bp settle vdd vss} {
     set sx [extend $spines $net 0 $pin_bottom 0.0]
     pin $net m3 [expr {$sx - 0.15}] $pin_bottom [expr {$sx + 0.15}] [expr {$pin_bottom + 0.5}]
 }
