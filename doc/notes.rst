@@ -860,3 +860,11 @@ sum in the first table, 28.9 mV at ff and 29.1 mV at fs at 1.08 V and 60 C. Clos
 saturation voltages in XMsink and XMcascode_n, or more room below ``pre`` at vbase. The
 regulation amplifier's mirror and the clamp should be revisited with that change, because they
 decide whether the fold follows any target at the fast corners.
+
+Settle switch in the follower
+-----------------------------
+
+We placed XMsettle in the keeper row right after XMkeep, where ``bp_filt`` and ``bp`` already
+have tracks above the row. Its gate takes one more track below the row and a spine of its own to
+the Metal3 pin ``settle`` at the bottom edge, like the other ports. DRC and LVS passed on the
+first extraction, and the block grew from 98,426 to 98,929 um2 by one track and one spine.
