@@ -870,3 +870,11 @@ target switches beside their keepers. They come early in their rows, so that the
 lie beside vss and the settle spine lies between bn and drain_ref. The block grew 2.4 um in height
 (80,113 um2). DRC and LVS passed on the first draw. The only failure we met was the lock check,
 because signoff/channel.limits.toml lacked the start-up rows that the lock now holds.
+
+Settle switch in the follower
+-----------------------------
+
+We placed XMsettle in the keeper row right after XMkeep, where ``bp_filt`` and ``bp`` already
+have tracks above the row. Its gate takes one more track below the row and a spine of its own to
+the Metal3 pin ``settle`` at the bottom edge, like the other ports. DRC and LVS passed on the
+first extraction, and the block grew from 98,426 to 98,929 um2 by one track and one spine.
