@@ -39,6 +39,7 @@ let gain_min = 1e9
 let worst = 1000
 let least = 1
 let im1 = 0
+let icascode = 0
 let idd = 0
 let n = 0
 let m1 = 0
@@ -122,6 +123,7 @@ while n lt 2
   end
   if n eq 0
     let im1 = 1e6 * @n.xpre.xm1.nsg13_hv_pmos[ids]
+    let icascode = im1 - 1e6 * @n.xpre.xmdrain_sink.nsg13_hv_nmos[ids]
     let idd = -1e6 * i(vvdd) - 5
   end
   let n = n + 1
@@ -130,6 +132,7 @@ end
 echo "headroom_mv = $&worst"
 echo "gain_db = $&gain_min"
 echo "im1_ua = $&im1"
+echo "icascode_ua = $&icascode"
 echo "idd_ua = $&idd"
 .endc
 .end

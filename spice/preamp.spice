@@ -5,7 +5,7 @@
 * Wide devices are written as the units that would be drawn, each with its own taps. A single
 * wide instance puts the whole body network in one resistor and overstates its noise.
 XM1       m1_drain in vdd vdd sg13_hv_pmos w=100u l=0.45u ng=10 m=30  ; flicker area and 12 mS, 30 units of 10 um fingers
-XMcascode fold vss m1_drain vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=5    ; CASCODE_CURRENT in weak inversion, small for little capacitance on the fold and m1_drain
+XMcascode fold vss m1_drain vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=5    ; 64 uA near weak inversion, small for little capacitance on the fold and m1_drain
 
 * DRAIN SINK
 * Most of M1's current leaves at its drain, where there is room for a sink out of the fold's
