@@ -1,5 +1,5 @@
-* Board around one channel: supplies, references, clock, detector, ADC load.
-* Decks place the channel and add the slot, rst_n and charge stimuli.
+* Board around one channel: supplies, references, trim, detector, ADC load.
+* Decks place the channel and add its logic's stimuli and the charges.
 
 * SUPPLY
 Vsupply vdd_board 0 {vdd}
@@ -20,10 +20,6 @@ Vthr_src vthr_board 0 0.79
 Rthr vthr_board vthr 100
 Cthr vthr 0 10n
 Ibias_sink ibias 0 10u
-
-* CLOCK
-Vclk_src clk_board 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
-Rclk clk_board clk 50
 
 * TRIM
 Vtrim0 trim0_board 0 {trim_code0*vdd}

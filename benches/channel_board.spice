@@ -4,6 +4,12 @@
 xdut in pre out cal vph vpl vbase vthr ibias clk slot rst_n trim0 trim1 trim2
 + code0 code1 code2 ovf vdd 0 channel
 
+* CLOCK
+* Only here, because a clock's edges also set breakpoints in decks that have no logic.
+Vclk_src clk_board 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+Rclk clk_board clk 50
+
+* LOADS
 Ccode0 code0 0 1p
 Ccode1 code1 0 1p
 Ccode2 code2 0 1p

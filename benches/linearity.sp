@@ -2,15 +2,13 @@
 .include spice/core.spice
 .include spice/channel.spice
 .include benches/board.spice
-.include benches/channel_board.spice
+.include benches/phases.spice
 
 .param trim_code0=0 trim_code1=0 trim_code2=1
 
 * SLOTS
-Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
-Rrst rst_board rst_n 50
-Vslot_src slot_board 0 pulse(0 {vdd} 2.05u 1n 1n 6u 8u)
-Rslot slot_board slot 50
+* Tick 0 of slot k is at 2.2 us + 8 us k, and out is read at 8 us + 8 us k, after track ends.
+.param slot_start=2.2u
 
 * CHARGES
 * The small charges show a cascode leaving saturation near the baseline.
@@ -30,24 +28,25 @@ Vcal_src cal_board 0 0
 Rcal cal_board cal 50
 
 .control
-save v(out) v(code0) v(code1) v(code2)
+save v(out) v(comp)
 tran 20n 98u
 
-* The line fit is made by the post script from the points echoed here.
+* The line fit is made by the post script from the points echoed here. No pump acts in this
+* deck, so each point carries the comparator's peak from the first CDS sample to the second,
+* the span in which the sequencer would send a quantum or raise ovf.
 compose charge values 0 0.010 0.020 0.040 0.055 0.110 0.165 0.220 0.275 0.330 0.385 0.440
 let k = 0
 while k lt 12
   let tread = 8.0e-6 + 8e-6 * k
   let tfrom = tread - 0.1e-6
   let tto = tread + 0.1e-6
-  unlet outk c0 c1 c2
+  let topen = tread - 4.2e-6
+  let tclose = tread - 0.2e-6
+  unlet outk compk
   meas tran outk avg v(out) from=$&tfrom to=$&tto
-  meas tran c0 find v(code0) at=$&tread
-  meas tran c1 find v(code1) at=$&tread
-  meas tran c2 find v(code2) at=$&tread
-  let code = (c0 gt 0.5) + 2 * (c1 gt 0.5) + 4 * (c2 gt 0.5)
+  meas tran compk max v(comp) from=$&topen to=$&tclose
   let charge_k = charge[k]
-  echo "point $&charge_k $&outk $&code"
+  echo "point $&charge_k $&outk $&compk"
   let k = k + 1
 end
 .endc

@@ -2,16 +2,14 @@
 .include spice/core.spice
 .include spice/channel.spice
 .include benches/board.spice
-.include benches/channel_board.spice
+.include benches/phases.spice
 
 .param trim_code0=0 trim_code1=0 trim_code2=1
 
 * SLOTS
 * Slot 0 is the reference, slot 1 takes 0.2 pC through Cinj at tick 0.5, slot 2 sets the gain.
-Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
-Rrst rst_board rst_n 50
-Vslot_src slot_board 0 pulse(0 {vdd} 2.05u 1n 1n 6u 8u)
-Rslot slot_board slot 50
+* Tick 0 of slot k is at 2.2 us + 8 us k.
+.param slot_start=2.2u
 Vcal_src cal_board 0 pwl(0 0.4 10.3u 0.4 10.305u 0 17u 0 17.005u 0.4)
 Rcal cal_board cal 50
 .param tq=15n

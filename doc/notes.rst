@@ -860,3 +860,71 @@ sum in the first table, 28.9 mV at ff and 29.1 mV at fs at 1.08 V and 60 C. Clos
 saturation voltages in XMsink and XMcascode_n, or more room below ``pre`` at vbase. The
 regulation amplifier's mirror and the clamp should be revisited with that change, because they
 decide whether the fold follows any target at the fast corners.
+
+Analog-only decks
+-----------------
+
+No logic acts before the measured event in the ``linearity``, ``preset`` and ``baseline`` decks,
+so they now place ``channel_driven`` and drive its phase inputs from sources, with no clock and no
+co-simulation. The sources are in ``benches/phases.spice`` and repeat the sequencer's 8 us slot
+from a tick 0 that each deck sets. We took their edges from a whole-channel run at typ with
+``reset_b``, ``park_b``, ``track_b``, ``bypass_b`` and ``clamp_b`` saved: each edge is a 300 ps ramp
+that starts 1.68 ns after the clock edge that registers it. ``rst_n`` stays high, so the settle
+switches are open throughout. The comparator keeps the sequencer's receiver as its load.
+
+The linearity deck has no pump code to read. It reports instead the comparator's peak between the
+two CDS samples of each slot, the span in which the sequencer would send a quantum or raise
+``ovf``, and the post script fails when a peak passes 0.5 V. The board's clock moved from
+``benches/board.spice`` to ``benches/channel_board.spice``, because its edges set breakpoints in
+every deck that includes the board, whether or not it has logic.
+
+Each form was run once at typ with ``--schematic``, because the drawn preamplifier and follower
+do not yet have the settle switches. CPU is user plus system time of ``signoff sim`` with one run
+at a time. The baseline's CPU covers its nominal run and its 10 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Whole channel
+     - Analog only
+     - Difference
+     - CPU whole (s)
+     - CPU analog (s)
+   * - ``linearity``
+     - ``error_pct``
+     - 0.0452 %
+     - 0.1363 %
+     - +0.0911 %
+     - 150.1
+     - 27.5
+   * - ``preset``
+     - ``leak_fc``
+     - 0.182 fC
+     - 0.172 fC
+     - -0.011 fC
+     - 46.4
+     - 8.7
+   * - ``baseline``
+     - ``offset_mv``
+     - -0.553 mV
+     - -0.750 mV
+     - -0.197 mV
+     - 73.0
+     - 30.1
+   * - ``baseline``, worst of 10 samples
+     - ``offset_mv``
+     - -0.756 mV
+     - -0.863 mV
+     - -0.107 mV
+     -
+     -
+
+Most of the linearity difference is numerical. Every point moved by less than 0.4 mV at ``out``
+except the one at 0.275 pC, which rose by 0.58 mV and sets most of the fit's deviation. With the
+board's clock added back to the analog deck as a source that drives nothing, its breakpoints
+brought that point within 0.11 mV of the whole channel and the figure to 0.095 %. A maximum step
+of 5 ns left the analog deck's own points within 0.01 mV. The baseline difference is explained
+neither by the settle release (``rst_n`` low for 150 ns as in the whole-channel deck gave
+-0.743 mV) nor by the clock's breakpoints (-0.750 mV).

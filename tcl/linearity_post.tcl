@@ -5,20 +5,21 @@ source [file join $root tcl spice.tcl]
 source [file join $root tcl measure.tcl]
 
 set span_pc 0.44
+set comp_fired 0.5         ;# V, the comparator swings rail to rail at every supply
 set log [file join $::env(SIGNOFF_DIR) run.log]
 set charges {}
 set outputs {}
 foreach line [split [::ludex::spice::read_file $log] \n] {
-    if {![regexp {^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$} [string trim $line] -> charge output code]} {
+    if {![regexp {^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$} [string trim $line] -> charge output comp_peak]} {
         continue
     }
-    foreach value [list $charge $output $code] {
+    foreach value [list $charge $output $comp_peak] {
         if {![::ludex::spice::is_number $value]} {
             error "linearity: garbled point '$line'"
         }
     }
-    if {$code != 0} {
-        error "linearity: the pump fired at $charge pC inside the first range"
+    if {$comp_peak > $comp_fired} {
+        error "linearity: the comparator fired at $charge pC inside the first range"
     }
     lappend charges $charge
     lappend outputs $output
