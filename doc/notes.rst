@@ -928,3 +928,26 @@ brought that point within 0.11 mV of the whole channel and the figure to 0.095 %
 of 5 ns left the analog deck's own points within 0.01 mV. The baseline difference is explained
 neither by the settle release (``rst_n`` low for 150 ns as in the whole-channel deck gave
 -0.743 mV) nor by the clock's breakpoints (-0.750 mV).
+
+Each ramp of the trim search is now one slot of ``channel_driven`` with tick 0 at 0.6 us, in its
+own ngspice run. We compared both forms at slow_cold on the schematic with ``--samples 2``, which
+runs two mismatch samples of four ramps each. The firing charges of sample 1 moved by -0.05 to
+-0.09 fC and those of sample 2 by +0.13 to +0.15 fC, and both samples kept their trim codes (3 and 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ``error_fc`` whole channel
+     - ``error_fc`` analog only
+     - Difference
+   * - 1
+     - 4.297 fC
+     - 4.248 fC
+     - -0.049 fC
+   * - 2
+     - 1.535 fC
+     - 1.384 fC
+     - -0.151 fC
+
+The two samples took 90.8 CPU s on the whole channel and 26.0 s on the analog part.

@@ -235,3 +235,15 @@ proc ::ludex::spice::channel_head {root title} {
         ".include $root/benches/board.spice" \
         ".include $logic"] \n]
 }
+
+# Head of a deck on the analog part alone: the cells that signoff gives, the channel, the board,
+# and the sequencer's phases from sources. The deck sets slot_start.
+proc ::ludex::spice::driven_head {root title} {
+    global env
+    return [join [list "* $title" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include $root/spice/channel.spice" \
+        ".include $root/benches/board.spice" \
+        ".include $root/benches/phases.spice"] \n]
+}

@@ -1,6 +1,6 @@
 # Trim search of one channel sample, run by the sign-off command as a command bench.
-# Each ramp is one slot of the whole channel in its own ngspice run, because the co-simulated
-# logic cannot be restarted inside a session.
+# Each ramp is one slot of the analog part with its phases from sources, because no logic acts
+# before the comparator first fires.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spice.tcl]
@@ -28,7 +28,7 @@ proc ::ludex::trim_bench::ramp_time {low high} {
 }
 
 # The comparator swings rail to rail, so 0.5 V serves at every supply.
-# Slot timing: slot rises at 0.45 us, so tick 0 starts at 0.6 us and the ramp starts at tick 9.
+# Tick 0 is at 0.6 us, so the ramp starts at tick 9.
 proc ::ludex::trim_bench::deck {code low_fc high_fc} {
     variable cinj
     variable cal_high
@@ -45,27 +45,24 @@ proc ::ludex::trim_bench::deck {code low_fc high_fc} {
     set slow_start [expr {$start + $lead}]
     set stop [expr {$slow_start + [ramp_time $low_fc $high_fc]}]
     set bits [list [expr {$code & 1}] [expr {($code >> 1) & 1}] [expr {($code >> 2) & 1}]]
-    return [string map [list @HEAD@ [::ludex::spice::channel_head $root {trim ramp}] \
+    return [string map [list @HEAD@ [::ludex::spice::driven_head $root {trim ramp}] \
         @BIT0@ [lindex $bits 0] @BIT1@ [lindex $bits 1] @BIT2@ [lindex $bits 2] \
         @START@ $start @SLOW@ $slow_start @STOP@ $stop \
         @CALHIGH@ $cal_high @CALLOW@ $cal_low @CALEND@ $cal_end] {@HEAD@
 .param trim_code0=@BIT0@ trim_code1=@BIT1@ trim_code2=@BIT2@
+.param slot_start=0.6u
 
-Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
-Rrst rst_board rst_n 50
-Vslot_src slot_board 0 pwl(0 0 0.45u 0 0.451u {vdd})
-Rslot slot_board slot 50
 Vcal_src cal_board 0 pwl(0 @CALHIGH@ @START@ @CALHIGH@ @SLOW@ @CALLOW@ @STOP@ @CALEND@)
 Rcal cal_board cal 50
 
 .control
-save v(xdut.comp)
+save v(comp)
 tran 20n @STOP@
 unlet peak crossing
-meas tran peak max v(xdut.comp) from=@START@ to=@STOP@
+meas tran peak max v(comp) from=@START@ to=@STOP@
 echo "result peak $&peak"
 if peak gt 0.5
-  meas tran crossing when v(xdut.comp)=0.5 rise=1 from=@START@
+  meas tran crossing when v(comp)=0.5 rise=1 from=@START@
   echo "result crossing $&crossing"
 end
 .endc

@@ -106,4 +106,21 @@ test raw-no-values {a plot without its values section fails} -body {
     ::ludex::spice::raw [file join $cases noise_no_values_plot.txt]
 } -returnCodes error -match glob -result {*no values*}
 
+# CHANNEL DECKS
+test driven-head {a deck on the analog part includes the phases and not the logic} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) netlist.spice
+} -body {
+    set lines [split [::ludex::spice::driven_head $::root {trim ramp}] \n]
+    set project {}
+    foreach line [lrange $lines 3 end] {
+        lappend project [file tail [lindex $line 1]] [file exists [lindex $line 1]]
+    }
+    list [lindex $lines 0] [lrange $lines 1 2] $project
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result {{* trim ramp} {{.include header.spice} {.include netlist.spice}} {channel.spice 1 board.spice 1 phases.spice 1}}
+
 cleanupTests
