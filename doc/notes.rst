@@ -929,10 +929,11 @@ of 5 ns left the analog deck's own points within 0.01 mV. The baseline differenc
 neither by the settle release (``rst_n`` low for 150 ns as in the whole-channel deck gave
 -0.743 mV) nor by the clock's breakpoints (-0.750 mV).
 
-Each ramp of the trim search is now one slot of ``channel_driven`` with tick 0 at 0.6 us, in its
-own ngspice run. We compared both forms at slow_cold on the schematic with ``--samples 2``, which
-runs two mismatch samples of four ramps each. The firing charges of sample 1 moved by -0.05 to
--0.09 fC and those of sample 2 by +0.13 to +0.15 fC, and both samples kept their trim codes (3 and 2).
+Each ramp of the trim search is now one slot of ``channel_driven`` with tick 0 at 0.6 us. We
+compared the whole channel with the analog part, one ramp to an ngspice run in both, at
+slow_cold on the schematic with ``--samples 2``, which runs two mismatch samples of four ramps
+each. The firing charges of sample 1 moved by -0.05 to -0.09 fC and those of sample 2 by +0.13
+to +0.15 fC, and both samples kept their trim codes (3 and 2).
 
 .. list-table::
    :header-rows: 1
@@ -951,3 +952,10 @@ runs two mismatch samples of four ramps each. The firing charges of sample 1 mov
      - -0.151 fC
 
 The two samples took 90.8 CPU s on the whole channel and 26.0 s on the analog part.
+
+Without the co-simulated logic, every ramp of a sample can run in one ngspice session, which
+``tcl/trim_bench.tcl`` drives over a pipe. Each ramp alters the trim sources and the cal waveform
+and runs a new transient, and nothing is parsed again, so the sample keeps its mismatch. Parsing
+the deck with the kit's models took 0.57 CPU s of a 3.2 s ramp at slow_cold. In one session the
+same two samples took 22.1 CPU s, and every firing charge came out exactly as in the runs of one
+ramp each.

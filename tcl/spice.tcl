@@ -247,3 +247,68 @@ proc ::ludex::spice::driven_head {root title} {
         ".include $root/benches/board.spice" \
         ".include $root/benches/phases.spice"] \n]
 }
+
+# SESSIONS
+# One ngspice process driven over a pipe, for searches that run many analyses on one circuit,
+# so that the kit's models are read once. Each exchange ends with an echoed marker, and its
+# output is checked as a run's log is. The whole transcript is kept in NAME.log.
+proc ::ludex::spice::session_open {dir name text} {
+    variable ngspice
+    init_file $dir
+    set deck [file join $dir $name.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set here [pwd]
+    cd $dir
+    set status [catch {open "|stdbuf -oL $ngspice -p $name.sp 2>@1" r+} channel]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $deck: $channel"
+    }
+    fconfigure $channel -buffering line
+    set session [dict create channel $channel deck $deck log [open [file join $dir $name.log] w]]
+    session_send $session {{set noaskquit}}
+    return $session
+}
+
+proc ::ludex::spice::session_send {session commands} {
+    set channel [dict get $session channel]
+    set marker "@@ludex_done@@"
+    foreach command $commands {
+        puts $channel $command
+    }
+    puts $channel "echo $marker"
+    flush $channel
+    set output ""
+    set done 0
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq $marker} {
+            set done 1
+            break
+        }
+        append output $line\n
+    }
+    puts -nonewline [dict get $session log] $output
+    flush [dict get $session log]
+    if {!$done} {
+        error "ngspice session on [dict get $session deck] ended: [last_lines $output]"
+    }
+    check_log $output [dict get $session deck]
+    return $output
+}
+
+proc ::ludex::spice::session_close {session} {
+    set channel [dict get $session channel]
+    catch {
+        puts $channel quit
+        flush $channel
+    }
+    set rest [read $channel]
+    set status [catch {close $channel} message]
+    puts -nonewline [dict get $session log] $rest
+    close [dict get $session log]
+    if {$status} {
+        error "ngspice session on [dict get $session deck] failed: $message"
+    }
+}

@@ -1,6 +1,6 @@
 # Trim search of one channel sample, run by the sign-off command as a command bench.
 # Each ramp is one slot of the analog part with its phases from sources, because no logic acts
-# before the comparator first fires.
+# before the comparator first fires, so the ramps can share one ngspice session.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spice.tcl]
@@ -16,6 +16,7 @@ namespace eval ::ludex::trim_bench {
     variable coarse_rate 0.05   ;# fC/ns on a ramp wider than coarse_span
     variable coarse_span 40.0
     variable runs 0
+    variable session {}
 }
 
 # The slow part keeps the comparator's delay below about 0.7 fC of charge at the fine rate.
@@ -27,14 +28,32 @@ proc ::ludex::trim_bench::ramp_time {low high} {
     return [expr {($high - $low) / $fc_per_ns * 1e-9}]
 }
 
+# SESSION
+# Every ramp of the sample runs in one ngspice session, which reads the kit's models once. The
+# deck holds the channel at trim code 0 with cal at rest, and each ramp alters the trim sources
+# and the cal waveform before its transient. Nothing is parsed again, so the sample keeps its
+# mismatch from ramp to ramp.
+proc ::ludex::trim_bench::session_deck {} {
+    variable cal_high
+    global root
+    return [string map [list @HEAD@ [::ludex::spice::driven_head $root {trim ramps}] \
+        @CALHIGH@ $cal_high] {@HEAD@
+.param trim_code0=0 trim_code1=0 trim_code2=0
+.param slot_start=0.6u
+
+Vcal_src cal_board 0 pwl(0 @CALHIGH@ 1u @CALHIGH@ 2u @CALHIGH@ 3u @CALHIGH@)
+Rcal cal_board cal 50
+.end
+}]
+}
+
 # The comparator swings rail to rail, so 0.5 V serves at every supply.
 # Tick 0 is at 0.6 us, so the ramp starts at tick 9.
-proc ::ludex::trim_bench::deck {code low_fc high_fc} {
+proc ::ludex::trim_bench::ramp {code low_fc high_fc vdd} {
     variable cinj
     variable cal_high
     variable start
     variable lead
-    global root
     foreach charge [list $low_fc $high_fc] {
         if {$charge * 1e-15 / $cinj > $cal_high || $charge < 0} {
             error "trim ramp: $charge fC is beyond the cal range"
@@ -44,30 +63,23 @@ proc ::ludex::trim_bench::deck {code low_fc high_fc} {
     set cal_end [expr {$cal_high - $high_fc * 1e-15 / $cinj}]
     set slow_start [expr {$start + $lead}]
     set stop [expr {$slow_start + [ramp_time $low_fc $high_fc]}]
-    set bits [list [expr {$code & 1}] [expr {($code >> 1) & 1}] [expr {($code >> 2) & 1}]]
-    return [string map [list @HEAD@ [::ludex::spice::driven_head $root {trim ramp}] \
-        @BIT0@ [lindex $bits 0] @BIT1@ [lindex $bits 1] @BIT2@ [lindex $bits 2] \
-        @START@ $start @SLOW@ $slow_start @STOP@ $stop \
-        @CALHIGH@ $cal_high @CALLOW@ $cal_low @CALEND@ $cal_end] {@HEAD@
-.param trim_code0=@BIT0@ trim_code1=@BIT1@ trim_code2=@BIT2@
-.param slot_start=0.6u
 
-Vcal_src cal_board 0 pwl(0 @CALHIGH@ @START@ @CALHIGH@ @SLOW@ @CALLOW@ @STOP@ @CALEND@)
-Rcal cal_board cal 50
-
-.control
-save v(comp)
-tran 20n @STOP@
-unlet peak crossing
-meas tran peak max v(comp) from=@START@ to=@STOP@
-echo "result peak $&peak"
-if peak gt 0.5
-  meas tran crossing when v(comp)=0.5 rise=1 from=@START@
-  echo "result crossing $&crossing"
-end
-.endc
-.end
-}]
+    set commands {}
+    foreach bit {0 1 2} {
+        lappend commands "alter vtrim$bit dc = [expr {(($code >> $bit) & 1) * $vdd}]"
+    }
+    lappend commands \
+        "alter @vcal_src\[pwl\] = \[ 0 $cal_high $start $cal_high $slow_start $cal_low $stop $cal_end \]" \
+        "tran 20n $stop" \
+        "unlet peak crossing" \
+        "meas tran peak max v(comp) from=$start to=$stop" \
+        {echo "result peak $&peak"} \
+        "if peak gt 0.5" \
+        "meas tran crossing when v(comp)=0.5 rise=1 from=$start" \
+        {echo "result crossing $&crossing"} \
+        "end" \
+        "destroy all"
+    return $commands
 }
 
 # Charge on the ramp at a time, from the cal waveform.
@@ -90,9 +102,14 @@ proc ::ludex::trim_bench::measure {code low_fc high_fc} {
     variable start
     variable lead
     variable settle
+    variable session
     global env
     incr runs
-    set output [::ludex::spice::run $env(SIGNOFF_DIR) ramp_$runs [deck $code $low_fc $high_fc]]
+    if {$session eq ""} {
+        set session [::ludex::spice::session_open $env(SIGNOFF_DIR) ramps [session_deck]]
+        ::ludex::spice::session_send $session {{save v(comp)}}
+    }
+    set output [::ludex::spice::session_send $session [ramp $code $low_fc $high_fc $env(SIGNOFF_VDD)]]
     set peak [dict get [::ludex::spice::results $output peak] peak]
     if {$peak <= 0.5} {
         set result [list above $high_fc]
@@ -110,6 +127,7 @@ proc ::ludex::trim_bench::measure {code low_fc high_fc} {
 }
 
 set result [::ludex::trim::run ::ludex::trim_bench::measure]
+::ludex::spice::session_close $::ludex::trim_bench::session
 dict for {code charge} [dict get $result charges] {
     puts stderr [format "trim code %d fires at %.2f fC" $code $charge]
 }

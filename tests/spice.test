@@ -106,6 +106,47 @@ test raw-no-values {a plot without its values section fails} -body {
     ::ludex::spice::raw [file join $cases noise_no_values_plot.txt]
 } -returnCodes error -match glob -result {*no values*}
 
+# SESSIONS
+proc session_edge {session} {
+    set output [::ludex::spice::session_send $session \
+        {{tran 10n 3u} {meas tran t1 when v(a)=0.5 rise=1} {echo "result t1 $&t1"} {destroy all}}]
+    dict get [::ludex::spice::results $output t1] t1
+}
+
+test session-alter {a session runs again after an alter, on the altered source} -setup {
+    set dir [makeDirectory spice_session]
+} -body {
+    set session [::ludex::spice::session_open $dir session [read_case session.sp]]
+    set first [session_edge $session]
+    ::ludex::spice::session_send $session {{alter @v1[pulse] = [ 0 1 2u 1n 1n 1u 4u ]}}
+    set second [session_edge $session]
+    ::ludex::spice::session_close $session
+    list [near $first 1.0005e-6 1e-3] [near $second 2.0005e-6 1e-3] \
+        [file exists [file join $dir session.log]]
+} -cleanup {
+    removeDirectory spice_session
+} -result {1 1 1}
+
+test session-failed-measure {a failed measure in a session fails its exchange} -setup {
+    set dir [makeDirectory spice_session_bad]
+    set session [::ludex::spice::session_open $dir session [read_case session.sp]]
+} -body {
+    ::ludex::spice::session_send $session {{tran 10n 3u} {meas tran t1 when v(a)=2 rise=1}}
+} -cleanup {
+    catch {::ludex::spice::session_close $session}
+    removeDirectory spice_session_bad
+} -returnCodes error -match glob -result {ngspice reported a fault*}
+
+test session-ended {an ngspice that quits before the marker fails the exchange} -setup {
+    set dir [makeDirectory spice_session_quit]
+    set session [::ludex::spice::session_open $dir session [read_case session.sp]]
+} -body {
+    ::ludex::spice::session_send $session {quit}
+} -cleanup {
+    catch {::ludex::spice::session_close $session}
+    removeDirectory spice_session_quit
+} -returnCodes error -match glob -result {ngspice session * ended*}
+
 # CHANNEL DECKS
 test driven-head {a deck on the analog part includes the phases and not the logic} -setup {
     set saved [array get ::env SIGNOFF_*]
