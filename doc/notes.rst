@@ -876,7 +876,10 @@ The linearity deck has no pump code to read. It reports instead the comparator's
 two CDS samples of each slot, the span in which the sequencer would send a quantum or raise
 ``ovf``, and the post script fails when a peak passes 0.5 V. The board's clock moved from
 ``benches/board.spice`` to ``benches/channel_board.spice``, because its edges set breakpoints in
-every deck that includes the board, whether or not it has logic.
+every deck that includes the board, whether or not it has logic. The ``trim_dac`` deck, which
+drives ``channel_analog`` through resistors, went from 41.7 to 29.6 CPU s at typ on the schematic
+with it, and ``step_fc`` from 11.525 to 11.546 fC. The model and noise benches include the board
+as well, and their CPU without the clock was not measured.
 
 Each form was run once at typ with ``--schematic``, because the drawn preamplifier and follower
 do not yet have the settle switches. CPU is user plus system time of ``signoff sim`` with one run
