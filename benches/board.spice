@@ -1,11 +1,11 @@
-* Board around one channel: supplies, references, clock, detector, ADC load.
-* Decks place the channel and add the slot, rst_n and charge stimuli.
+* Board around one channel: supplies, references, trim, detector, ADC load.
+* Decks place the channel and add its logic's stimuli and the charges.
 
 * POWER-UP
 * Supplies, references, ibias and the trim pins start at ramp_from times their values and reach
 * them at ramp_time. At the default of 1 they are steady, and the deck starts from the DC
-* operating point. The clock runs from clock_start.
-.param ramp_from=1 ramp_time=10u clock_start=0
+* operating point.
+.param ramp_from=1 ramp_time=10u
 
 * SUPPLY
 Vsupply vdd_board 0 pwl(0 {ramp_from*vdd} {ramp_time} {vdd})
@@ -26,10 +26,6 @@ Vthr_src vthr_board 0 pwl(0 {ramp_from*0.79} {ramp_time} 0.79)
 Rthr vthr_board vthr 100
 Cthr vthr 0 10n
 Ibias_sink ibias 0 pwl(0 {ramp_from*10u} {ramp_time} 10u)
-
-* CLOCK
-Vclk_src clk_board 0 pulse(0 {vdd} {clock_start} 1n 1n 99n 200n)
-Rclk clk_board clk 50
 
 * TRIM
 Vtrim0 trim0_board 0 pwl(0 {ramp_from*trim_code0*vdd} {ramp_time} {trim_code0*vdd})

@@ -878,3 +878,105 @@ We placed XMsettle in the keeper row right after XMkeep, where ``bp_filt`` and `
 have tracks above the row. Its gate takes one more track below the row and a spine of its own to
 the Metal3 pin ``settle`` at the bottom edge, like the other ports. DRC and LVS passed on the
 first extraction, and the block grew from 98,426 to 98,929 um2 by one track and one spine.
+
+Analog-only decks
+-----------------
+
+No logic acts before the measured event in the ``linearity``, ``preset`` and ``baseline`` decks,
+so they now place ``channel_driven`` and drive its phase inputs from sources, with no clock and no
+co-simulation. The sources are in ``benches/phases.spice`` and repeat the sequencer's 8 us slot
+from a tick 0 that each deck sets. We took their edges from a whole-channel run at typ with
+``reset_b``, ``park_b``, ``track_b``, ``bypass_b`` and ``clamp_b`` saved: each edge is a 300 ps ramp
+that starts 1.68 ns after the clock edge that registers it. ``rst_n`` stays high, so the settle
+switches are open throughout. The comparator keeps the sequencer's receiver as its load.
+
+The linearity deck has no pump code to read. It reports instead the comparator's peak between the
+two CDS samples of each slot, the span in which the sequencer would send a quantum or raise
+``ovf``, and the post script fails when a peak passes 0.5 V. The board's clock moved from
+``benches/board.spice`` to ``benches/channel_board.spice``, because its edges set breakpoints in
+every deck that includes the board, whether or not it has logic. The ``trim_dac`` deck, which
+drives ``channel_analog`` through resistors, went from 41.7 to 29.6 CPU s at typ on the schematic
+with it, and ``step_fc`` from 11.525 to 11.546 fC. The model and noise benches include the board
+as well, and their CPU without the clock was not measured.
+
+Each form was run once at typ with ``--schematic``, because the drawn preamplifier and follower
+do not yet have the settle switches. CPU is user plus system time of ``signoff sim`` with one run
+at a time. The baseline's CPU covers its nominal run and its 10 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Whole channel
+     - Analog only
+     - Difference
+     - CPU whole (s)
+     - CPU analog (s)
+   * - ``linearity``
+     - ``error_pct``
+     - 0.0452 %
+     - 0.1363 %
+     - +0.0911 %
+     - 150.1
+     - 27.5
+   * - ``preset``
+     - ``leak_fc``
+     - 0.182 fC
+     - 0.172 fC
+     - -0.011 fC
+     - 46.4
+     - 8.7
+   * - ``baseline``
+     - ``offset_mv``
+     - -0.553 mV
+     - -0.750 mV
+     - -0.197 mV
+     - 73.0
+     - 30.1
+   * - ``baseline``, worst of 10 samples
+     - ``offset_mv``
+     - -0.756 mV
+     - -0.863 mV
+     - -0.107 mV
+     -
+     -
+
+Most of the linearity difference is numerical. Every point moved by less than 0.4 mV at ``out``
+except the one at 0.275 pC, which rose by 0.58 mV and sets most of the fit's deviation. With the
+board's clock added back to the analog deck as a source that drives nothing, its breakpoints
+brought that point within 0.11 mV of the whole channel and the figure to 0.095 %. A maximum step
+of 5 ns left the analog deck's own points within 0.01 mV. The baseline difference is explained
+neither by the settle release (``rst_n`` low for 150 ns as in the whole-channel deck gave
+-0.743 mV) nor by the clock's breakpoints (-0.750 mV).
+
+Each ramp of the trim search is now one slot of ``channel_driven`` with tick 0 at 0.6 us. We
+compared the whole channel with the analog part, one ramp to an ngspice run in both, at
+slow_cold on the schematic with ``--samples 2``, which runs two mismatch samples of four ramps
+each. The firing charges of sample 1 moved by -0.05 to -0.09 fC and those of sample 2 by +0.13
+to +0.15 fC, and both samples kept their trim codes (3 and 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ``error_fc`` whole channel
+     - ``error_fc`` analog only
+     - Difference
+   * - 1
+     - 4.297 fC
+     - 4.248 fC
+     - -0.049 fC
+   * - 2
+     - 1.535 fC
+     - 1.384 fC
+     - -0.151 fC
+
+The two samples took 90.8 CPU s on the whole channel and 26.0 s on the analog part.
+
+Without the co-simulated logic, every ramp of a sample can run in one ngspice session, which
+``tcl/trim_bench.tcl`` drives over a pipe. Each ramp alters the trim sources and the cal waveform
+and runs a new transient, and nothing is parsed again, so the sample keeps its mismatch. Parsing
+the deck with the kit's models took 0.57 CPU s of a 3.2 s ramp at slow_cold. In one session the
+same two samples took 22.1 CPU s, and every firing charge came out exactly as in the runs of one
+ramp each.
