@@ -2,8 +2,8 @@
 * Decks place the channel and add its logic's stimuli and the charges.
 
 * POWER-UP
-* Supplies, references, ibias and the trim pins start at ramp_from times their values and reach
-* them at ramp_time. At the default of 1 they are steady, and the deck starts from the DC
+* Supplies, references and ibias start at ramp_from times their values and reach them at
+* ramp_time. At the default of 1 they are steady, and the deck starts from the DC
 * operating point.
 .param ramp_from=1 ramp_time=10u
 
@@ -28,11 +28,11 @@ Cthr vthr 0 10n
 Ibias_sink ibias 0 pwl(0 {ramp_from*10u} {ramp_time} 10u)
 
 * TRIM
-Vtrim0 trim0_board 0 pwl(0 {ramp_from*trim_code0*vdd} {ramp_time} {trim_code0*vdd})
+Vtrim0 trim0_board 0 {trim_code0*vdd}
 Rtrim0 trim0_board trim0 1k
-Vtrim1 trim1_board 0 pwl(0 {ramp_from*trim_code1*vdd} {ramp_time} {trim_code1*vdd})
+Vtrim1 trim1_board 0 {trim_code1*vdd}
 Rtrim1 trim1_board trim1 1k
-Vtrim2 trim2_board 0 pwl(0 {ramp_from*trim_code2*vdd} {ramp_time} {trim_code2*vdd})
+Vtrim2 trim2_board 0 {trim_code2*vdd}
 Rtrim2 trim2_board trim2 1k
 
 * DETECTOR

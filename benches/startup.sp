@@ -28,7 +28,7 @@ Rcal cal_board cal 50
 .options reltol=1e-4
 
 .control
-save v(out) v(code0) v(code1) v(code2) v(ovf) v(pre)
+save v(out) v(code0) v(code1) v(code2) v(ovf) v(xdut.xdriven.xanalog.xfollower.bp_filt)
 let tstop = release + 24.1u
 tran 20n $&tstop
 
@@ -71,6 +71,15 @@ while k lt 3
   echo "slot $&k: charge $&charge_k pC, code $&code_k, ovf $&ovf_k, out $&out_k V"
   let k = k + 1
 end
+
+* The follower's filter is the slowest hold, so its move after the release shows whether the
+* holds had settled.
+unlet filter_release filter_end
+meas tran filter_release find v(xdut.xdriven.xanalog.xfollower.bp_filt) at=$&release
+let third_read = release + 24u
+meas tran filter_end find v(xdut.xdriven.xanalog.xfollower.bp_filt) at=$&third_read
+let filter_move_mv = (filter_end - filter_release) * 1000
+echo "bp_filt at release $&filter_release V, moved $&filter_move_mv mV by the third read"
 echo "gain_v_per_pc = $&gain"
 echo "code_errors = $&code_errors"
 echo "residual_error_fc = $&residual_error_fc"

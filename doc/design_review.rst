@@ -355,3 +355,54 @@ tests that the hole mode must bring.
      - None. The copy gives about 1 uA, as designed.
      - ``bias`` bench of the drawn bias block, copy ``bp_fol`` at every corner over 10 mismatch
        samples (row ``bias_copies``).
+   * - F1
+     - From cold supplies with ``rst_n`` low, the holds behind the keepers took milliseconds
+       (``bp_filt`` about 0.2 s), and every slot in the first 40 us after ``rst_n`` rose coded 7
+       with ``ovf``. Every bench started from a DC operating point, which hid it.
+     - major
+     - A settle switch beside each keeper (``load_gate``, ``target``, ``sink_gate``,
+       ``fold_gate``, ``bp_filt``) ties the held gate to its reference while ``rst_n`` is low,
+       driven by the ``rst_n`` receiver. The datasheet's power-up sequence holds ``rst_n`` low
+       for at least 30 us after the supplies.
+     - ``startup`` bench from zero supplies, rows ``startup_code`` and ``startup_residual`` at
+       every corner. With the switches held open, the same bench at typ coded 7 with ``ovf`` in
+       all three slots (design notes).
+   * - F2
+     - The whole ``.ci/run`` took 334 CPU minutes and would not finish within CI's 120 minutes
+       on two cores.
+     - major
+     - The trim search, linearity, preset and baseline run on the analog part behind its own
+       phase drivers, the trim ramps of a sample in one ngspice session, and the clock only in
+       decks with logic. Each configuration prints its CPU.
+     - ``.ci/run``'s CPU, each bench's time and the two-core estimate in the budgets (run I).
+   * - F3
+     - The extracted preamplifier's phase margin is 46.3 degrees against 45, and its headroom
+       30.96 mV against 30.
+     - minor
+     - None now. The hole mode holds both rows at its own operating point, and the M1 array's
+       capacitance on ``m1_drain`` is the first lever.
+     - Rows ``stability`` and ``headroom``. Not built yet: the hole mode's rows.
+   * - Q1
+     - Run H with every measured lever still left about 220 CPU minutes, before the start-up and
+       hole rows.
+     - major
+     - The budget is 240 CPU minutes and 30 minutes on 8 cores for the whole ``.ci/run``, with
+       the start-up rows in it. Start-up runs end at their third read.
+     - ``.ci/run``'s CPU (run I) and the budgets.
+   * - Q2
+     - A power-up time given as a maximum allows a release before ``bp_filt`` has settled, and
+       the keeper then holds ``out`` near 0 V.
+     - major
+     - The datasheet states a minimum, 30 us after the supplies, set by the 1 uA that
+       discharges ``bp_filt``.
+     - ``startup`` releases ``rst_n`` exactly at the minimum at every corner and prints how far
+       ``bp_filt`` moves after the release.
+   * - Q3
+     - With the clock stopped during reset, a registered polarity is never loaded before the
+       first slot, and a hole charge codes 7 with ``ovf``.
+     - major
+     - The power-up sequence runs the clock with ``slot`` low for at least 2 us after ``rst_n``
+       rises. The polarity flop and the rule that no slot starts before it has loaded belong to
+       the hole mode.
+     - Not built yet: the hole mode's start-up run with a charge above threshold in its first
+       slot.

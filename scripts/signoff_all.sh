@@ -1,23 +1,67 @@
 #!/usr/bin/env bash
-# Every configuration in signoff/, whole, as CI runs them. Prints the time of each bench and the
-# pending list, and fails on any verdict other than PASS or OPEN.
+# Every configuration in signoff/, whole, as CI runs them. Prints the time of each bench, the CPU
+# of each configuration and the pending list, and fails on any verdict other than PASS or OPEN.
 set -uo pipefail
 
-status=0
-for config in signoff/*.toml; do
-    case "$config" in *.limits.toml) continue ;; esac
+logs=build/signoff_logs
+mkdir -p "$logs"
+rm -f "$logs"/*
+
+# User and system seconds of every finished child of this shell, into cpu_now. times must run in
+# this shell itself, because a subshell starts with no children of its own.
+child_cpu() {
+    local file="$logs/times.$BASHPID"
+    times > "$file"
+    cpu_now=$(python3 -c 'import re, sys
+lines = open(sys.argv[1]).read().splitlines()
+fields = re.findall(r"(\d+)m([\d.]+)s", lines[1])
+print(int(sum(60 * int(m) + float(s) for m, s in fields)))' "$file")
+}
+
+run_config() {
+    local config=$1 name start before result cpu
     name=$(basename "$config" .toml)
+    child_cpu
+    before=$cpu_now
     start=$(date +%s)
     signoff run "$config"
     result=$?
-    echo "signoff run $config: exit $result after $(( $(date +%s) - start )) s"
+    child_cpu
+    cpu=$(( cpu_now - before ))
+    echo "signoff run $config: exit $result after $(( $(date +%s) - start )) s, CPU $(( cpu / 60 )) min $(( cpu % 60 )) s"
     if [ -d "build/signoff/$name/spec" ]; then
-        python3 scripts/bench_times.py "build/signoff/$name/spec" || status=1
+        python3 scripts/bench_times.py "build/signoff/$name/spec" || result=1
     else
         echo "no bench folders in build/signoff/$name/spec" >&2
-        status=1
+        result=1
     fi
-    [ "$result" -eq 0 ] || status=1
+    return "$result"
+}
+
+# BLOCKS BESIDE THE CHANNEL
+# The drawn blocks' configurations are short and run one after another beside the channel's,
+# whose longest benches leave cores idle near its end.
+blocks=()
+for config in signoff/*.toml; do
+    case "$config" in *.limits.toml|signoff/channel.toml) continue ;; esac
+    blocks+=("$config")
+done
+(
+    for config in "${blocks[@]}"; do
+        name=$(basename "$config" .toml)
+        run_config "$config" > "$logs/$name.log" 2>&1 || touch "$logs/$name.failed"
+    done
+) &
+blocks_job=$!
+
+status=0
+run_config signoff/channel.toml || status=1
+wait "$blocks_job" || status=1
+
+for config in "${blocks[@]}"; do
+    name=$(basename "$config" .toml)
+    cat "$logs/$name.log"
+    [ ! -e "$logs/$name.failed" ] || status=1
 done
 
 echo "signoff/pending:"

@@ -69,7 +69,7 @@ capacitor and its bias filter, and 58 pF of hold and filter capacitors in the pr
 | ibias | bias | 10 uA into the pin | master current, every bias is mirrored from it |
 | clk | digital in | 5 MHz, rail to rail | sequencer clock |
 | slot | digital in | rail to rail | acquisition slot, high for a measurement |
-| rst_n | digital in | rail to rail | asynchronous reset of the sequencer, active low |
+| rst_n | digital in | rail to rail | asynchronous reset of the sequencer, active low; while low it also ties every held bias gate to its reference |
 | trim0, trim1, trim2 | digital in | static | threshold trim code, trim2 is the most significant bit |
 | code0, code1, code2 | digital out | 1 pF load | pump code of the last slot, valid from tick 28 until the next slot |
 | ovf | digital out | 1 pF load | residual out of range: comparator still above threshold at the second sample, at any code |
@@ -96,6 +96,41 @@ benches. In a multi-channel array vbase and vthr come from a shared threshold DA
 A charge whose residual after seven quanta is still above the threshold (above about 3.55 pC)
 gives code 7 with ovf set. `slot` must stay low for at least 2 us, so that the preset recovers
 even from an over-range charge (20 pC was tested).
+
+## Power-up
+
+Five bias gates are held on MIM capacitors behind keepers of 0.3 to 2 GOhm, so that the noise of
+the bias lines never reaches the slot band. From cold supplies a keeper alone would take up to
+0.2 s to charge its hold. While `rst_n` is low, a settle switch beside each keeper ties the held
+gate to its reference. The switches are driven by the `rst_n` receiver, so power-up needs no
+clock.
+
+| Held gate | Block | Hold | Charged by |
+|---|---|---|---|
+| load_gate | preamplifier | 10 pF | the 5 uA load diode |
+| target | preamplifier | 5 pF | the 2.5 uA target branch |
+| sink_gate | preamplifier | 20 pF | the 5 uA drain reference |
+| fold_gate | preamplifier | 20 pF | the 2.5 uA fold reference |
+| bp_filt | follower | 20 pF, to vdd | the 1 uA follower copy of the bias block |
+
+The channel is powered up in this order:
+
+1. Bring up vdd, vph, vbase, vthr and ibias with `rst_n` and `slot` low. The clock may be
+   stopped.
+2. Hold `rst_n` low for at least 30 us after the last of them is up.
+3. Release `rst_n` with the clock running, and keep `slot` low for at least 2 us more.
+4. Start the first slot.
+
+The minimum of step 2 is set by the bias currents, not by the switches. The follower's 20 pF
+filter starts at vdd and is discharged only by the 1 uA copy of the bias block, which takes it
+to its bias about 20 us after the supplies are up at slow_cold. Released earlier, the keeper
+takes over from a wrong level and `out` stays near 0 V for about 0.1 s. Once `rst_n` is high the
+switches are open and the holds filter as before.
+
+The `startup` bench checks the sequence on the whole channel with every block extracted. It
+ramps vdd, vph, vbase, vthr and ibias from zero in 10 us with `rst_n` low and the clock stopped,
+releases `rst_n` and starts the clock 30 us after the ramp ends, and runs three slots of 0, 0.42
+and 3.5 pC. STARTUP_RESULT
 
 ## Slot timing
 
