@@ -6,8 +6,11 @@ xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
 + pump_b pump_b pump_b pump_b pump_b pump_b pump_b vdd 0 channel_driven
 
 * LOGIC STAND-IN
-* rst_n stays high, so the settle switches are open as in a running channel.
-Vrst rst_n 0 {vdd}
+* rst_n is low for the first 150 ns, as in the whole-channel decks, so that the operating point
+* finds every held gate tied to its reference. With the keepers alone the operating point railed
+* pre on one mismatch sample at slow_cold. After that the settle switches are open as in a running
+* channel.
+Vrst rst_n 0 pwl(0 0 150n 0 151n {vdd})
 xrx_comp comp_b comp vdd 0 sg13g2_inv_1                         ; the sequencer's comparator receiver
 Vpump pump_b 0 {vdd}
 

@@ -887,8 +887,15 @@ so they now place ``channel_driven`` and drive its phase inputs from sources, wi
 co-simulation. The sources are in ``benches/phases.spice`` and repeat the sequencer's 8 us slot
 from a tick 0 that each deck sets. We took their edges from a whole-channel run at typ with
 ``reset_b``, ``park_b``, ``track_b``, ``bypass_b`` and ``clamp_b`` saved: each edge is a 300 ps ramp
-that starts 1.68 ns after the clock edge that registers it. ``rst_n`` stays high, so the settle
-switches are open throughout. The comparator keeps the sequencer's receiver as its load.
+that starts 1.68 ns after the clock edge that registers it. ``rst_n`` is low for the first
+150 ns, as in the whole-channel decks, and the settle switches are open after that. The
+comparator keeps the sequencer's receiver as its load.
+
+With ``rst_n`` high from the start, the operating point of one trim sample at slow_cold (sample 8,
+code 0) railed ``pre`` at 1.078 V through the whole ramp, and the search stopped on a comparator
+that never rose. The keepers alone leave the held gates weakly defined at DC, and the solver found
+a railed solution. With the settle switches closed at the operating point, the same ramp crossed
+normally at the first try.
 
 The linearity deck has no pump code to read. It reports instead the comparator's peak between the
 two CDS samples of each slot, the span in which the sequencer would send a quantum or raise
@@ -980,3 +987,59 @@ and runs a new transient, and nothing is parsed again, so the sample keeps its m
 the deck with the kit's models took 0.57 CPU s of a 3.2 s ramp at slow_cold. In one session the
 same two samples took 22.1 CPU s, and every firing charge came out exactly as in the runs of one
 ramp each.
+
+Start-up from cold supplies
+---------------------------
+
+Every bench used to start from a DC operating point, where ``.op`` treats the hold capacitors as
+open and finds each held bias gate at its final value. From zero supplies the keepers, which pass
+picoamperes when their ends are far apart, left the holds far off for milliseconds. XCload starts
+at 0 V and turns the load fully on, so ``pre`` sat near the rail, and the follower's XCbp starts at
+vdd and kept ``out`` near 0 V.
+
+We put a settle switch beside each keeper, a 1 um by 0.5 um thin-oxide NMOS from the held gate to
+its reference with its gate on ``settle``, which the ``rst_n`` receiver drives in
+``channel_driven``. The length keeps the charge that it leaves on the hold small and its leakage
+beside the keeper's far below the keeper's own conductance. The sink and fold gates were already
+refreshed in every reset, but that refresh needs the sequencer's reset output, so they got
+switches of their own.
+
+A probe deck, which the project does not keep, ramped the supplies, references and ibias from
+zero in 10 us with ``rst_n`` held low and no clock, on the schematic at commit 53381e2, and printed
+the holds every 4 us. The preamplifier's holds were within 1 mV of their final values by 14 us at
+typ and by 26 us at slow_cold, where ``fold_gate`` was the last. ``bp_filt`` is the slowest,
+because only the bias block's 1 uA copy discharges its 20 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``bp_filt`` final (V)
+     - Within 1 mV of it at
+     - ``out`` at 46 us (V)
+   * - typ
+     - 0.4035
+     - 34 us
+     - 0.457
+   * - slow_hot
+     - 0.2617
+     - 38 us
+     - 0.492
+   * - slow_cold
+     - 0.1794
+     - 34 us
+     - 0.527
+   * - fast_cold
+     - 0.5361
+     - 34 us
+     - 0.423
+
+The times count from the start of the ramp. The datasheet asks for ``rst_n`` low for at least
+30 us after the supplies are up, so the ``startup`` bench releases it at 40 us. With every block
+extracted the three slots coded 0, 0 and 7 at every corner, and the 3.5 pC slot read back within
+1.4 to 2.3 fC (single ``signoff sim`` runs at commit cda082e). At slow_cold ``bp_filt`` moved
+0.42 mV between the release and the third read.
+
+To show what the bench guards, we ran it once at typ with the settle port tied to vss in a copy
+of ``channel_driven``. Every slot then coded 7 with ``ovf``, ``out`` stayed at 2.4 mV, and
+``bp_filt`` was still at 1.194 V at the release.

@@ -4,17 +4,24 @@ namespace eval ::ludex::spice {
     variable ngspice ngspice
 }
 
+# DECK
+# NAME.sp in dir, beside the .spiceinit that every run there reads.
+proc ::ludex::spice::write_deck {dir name text} {
+    init_file $dir
+    set deck [file join $dir $name.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    return $deck
+}
+
 # RUN
 # Writes the deck into dir and runs ngspice there in batch mode. Any error line voids the run,
 # because ngspice carries on after a failed measure and keeps the old value.
 proc ::ludex::spice::run {dir name text} {
     variable ngspice
-    init_file $dir
-    set deck [file join $dir $name.sp]
+    set deck [write_deck $dir $name $text]
     set log [file join $dir $name.log]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
     set here [pwd]
     cd $dir
     set status [catch {exec $ngspice -b $name.sp >& $name.log} message]
@@ -254,11 +261,7 @@ proc ::ludex::spice::driven_head {root title} {
 # output is checked as a run's log is. The whole transcript is kept in NAME.log.
 proc ::ludex::spice::session_open {dir name text} {
     variable ngspice
-    init_file $dir
-    set deck [file join $dir $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
+    set deck [write_deck $dir $name $text]
     set here [pwd]
     cd $dir
     set status [catch {open "|stdbuf -oL $ngspice -p $name.sp 2>@1" r+} channel]

@@ -122,10 +122,10 @@ The channel is powered up in this order:
 4. Start the first slot.
 
 The minimum of step 2 is set by the bias currents, not by the switches. The follower's 20 pF
-filter starts at vdd and is discharged only by the 1 uA copy of the bias block, which takes it
-to its bias about 20 us after the supplies are up at slow_cold. Released earlier, the keeper
-takes over from a wrong level and `out` stays near 0 V for about 0.1 s. Once `rst_n` is high the
-switches are open and the holds filter as before.
+filter starts at vdd and is discharged only by the 1 uA copy of the bias block, which brings it
+within 1 mV of its bias 24 to 28 us after the supplies are up, slow_hot being the last (design
+notes, schematic). Released earlier, the filter is left above its bias, and only the keeper's
+gigaohms pull it in. Once `rst_n` is high the switches are open and the holds filter as before.
 
 The `startup` bench checks the sequence on the whole channel with every block extracted. It
 ramps vdd, vph, vbase, vthr and ibias from zero in 10 us with `rst_n` low and the clock stopped,
