@@ -7,28 +7,13 @@ logs=build/signoff_logs
 mkdir -p "$logs"
 rm -f "$logs"/*
 
-# User and system seconds of every finished child of this shell, into cpu_now. times must run in
-# this shell itself, because a subshell starts with no children of its own.
-child_cpu() {
-    local file="$logs/times.$BASHPID"
-    times > "$file"
-    cpu_now=$(python3 -c 'import re, sys
-lines = open(sys.argv[1]).read().splitlines()
-fields = re.findall(r"(\d+)m([\d.]+)s", lines[1])
-print(int(sum(60 * int(m) + float(s) for m, s in fields)))' "$file")
-}
-
 run_config() {
-    local config=$1 name start before result cpu
+    local config=$1 name start result
     name=$(basename "$config" .toml)
-    child_cpu
-    before=$cpu_now
     start=$(date +%s)
-    signoff run "$config"
+    python3 scripts/cpu_time.py signoff run "$config"
     result=$?
-    child_cpu
-    cpu=$(( cpu_now - before ))
-    echo "signoff run $config: exit $result after $(( $(date +%s) - start )) s, CPU $(( cpu / 60 )) min $(( cpu % 60 )) s"
+    echo "signoff run $config: exit $result after $(( $(date +%s) - start )) s"
     if [ -d "build/signoff/$name/spec" ]; then
         python3 scripts/bench_times.py "build/signoff/$name/spec" || result=1
     else

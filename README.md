@@ -41,8 +41,8 @@ From left to right: core, preamplifier, sampler, follower and bias, at one scale
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 7583de9 with an empty HOME, on
-2026-12-21 (run H), which ran `signoff run` whole on every configuration in `signoff/`: the
+The figures below come from `.ci/run` on a clean clone of commit 171f885 with an empty HOME, on
+2026-12-21 (run I), which ran `signoff run` whole on every configuration in `signoff/`: the
 channel, the core, the preamplifier, the sampler, the follower and the bias. Each ended in
 SIGNOFF PASS. Every analog block is drawn and every channel bench simulates it extracted: the
 core from Magic's own netlist, the other four from their extraction with the fingers merged
@@ -53,23 +53,25 @@ from the real-number model with parameters measured at typical in the same run.
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function_typ, function (wrong codes) | 0 | 0 | every corner | met |
-| residual_typ, residual (fC) | 35 | 5.38 | slow_cold | met |
+| residual_typ, residual (fC) | 35 | 6.70 | slow_hot | met |
 | full_scale_code | 7 | 7 | every corner, clock edge and worst phase | met |
 | full_scale_settle (us) | 2.0 | 1.762 | slow_cold, worst phase | met |
-| linearity (% of 0.44 pC) | 1.0 (stretch 0.5) | 0.037 | fast_cold | met, stretch met |
-| enc (e rms, estimate) | 500 (stretch 350) | 424.6 | slow_hot | met, stretch open |
+| linearity (% of 0.44 pC) | 1.0 (stretch 0.5) | 0.089 | fast_cold | met, stretch met |
+| enc (e rms, estimate) | 500 (stretch 350) | 424.7 | slow_hot | met, stretch open |
 | quanta (%) | 1.0 | 0.331 | typ, 10 samples a corner, extracted core | met |
-| trim (fC) | 12 | 5.37 | slow_hot, 16 samples each at slow_cold and slow_hot | met |
-| trim_range (position, mean and 3 sigma) | 0 to 1 | 0.051 to 0.357 | 16 samples a corner | met |
+| trim (fC) | 12 | 4.05 | slow_cold, 16 samples each at slow_cold and slow_hot | met |
+| trim_range (position, mean and 3 sigma) | 0 to 1 | 0.060 to 0.339 | 16 samples a corner | met |
 | trim_step (fC) | 20 | 12.8 | slow_hot | met |
 | power (mW) | 1.2 | 1.144 | typ | met |
 | stability (deg, smallest of four loops) | 45 | 46.3 | typ (46.3 to 49.0 over the corners) | met |
-| model (residual difference, % of its range) | 1 | 0.28 | typ, model against transistors on four charges | met |
+| model (residual difference, % of its range) | 1 | 0.40 | typ, model against transistors on four charges | met |
+| startup_code (wrong codes in the first three slots) | 0 | 0 | every corner, from zero supplies | met |
+| startup_residual (fC) | 35 | 2.32 | slow_hot | met |
 | logic, logic_reset (failed checks, unknown outputs) | 0, 0 | 0, 0 | Icarus, sequencer around the model | met |
 | flow_setup, flow_hold (ns) | 0, 0 | 59.6, 0.133 | slow corner for setup, fast for hold, after extraction | met |
 | flow_route (router violations) | 0 | 0 | one run | met |
 
-Every planted fault was caught in run H: trim bits 1 and 2 swapped (`trim_step`, 36.3 fC), one
+Every planted fault was caught in run I: trim bits 1 and 2 swapped (`trim_step`, 36.3 fC), one
 quantum built 3 % small in the pump's schematic and layout script (`range_edge`, 11.1 fC against
 4.4 fC), and a sequencer that wraps past code 7 (`logic`) in the channel configuration, and a
 broken unit in the core (`lvs`) in the core configuration.
@@ -80,26 +82,26 @@ simulated on its extraction at every corner:
 | block | row | limit | worst | area (um2) |
 |---|---|---|---|---|
 | core | quanta (%) | 1.0 | 0.33, 10 samples a corner | 29,511 |
-| preamp | stability (deg) | 45 | 46.3 | 79,553 |
+| preamp | stability (deg) | 45 | 46.3 | 80,113 |
 | sampler | divider (ratio) | 0.49 to 0.51 | 0.4987, fast_cold | 86,401 |
-| follower | follower_linearity (%) | 1 | 0.016, fast_cold at 1.08 V and 60 C | 98,426 |
+| follower | follower_linearity (%) | 1 | 0.016, fast_cold at 1.08 V and 60 C | 98,929 |
 | bias | bias_copies (%) | 20 | 15.4, fast_cold, 10 samples a corner | 5,578 |
 
 The project's own rows for the design review:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| range_edge (fC, model) | 4.4 | 1.09 | typ | met |
+| range_edge (fC, model) | 4.4 | 0.75 | typ | met |
 | full_scale_target (us) | 1.8 | 1.762 | slow_cold, worst phase | met |
 | power_margin (mW) | 1.17 | 1.144 | typ | met |
 | slow_charge_code, slow_charge_ovf | 0, 0 | 0, 0 | every corner | met |
 | slow_charge_residual (fC) | 35 | 1.48 | typ | met |
 | headroom (mV) | 30 | 31.0 | slow_hot | met |
 | open_loop_gain (dB) | 67 | 76.5 | slow_hot | met |
-| preset_offset (mV) | +-15 | 8.2 | fast_cold | met |
-| mismatch_preset (mV) | +-15 | 3.8 | typ, 10 samples | met |
-| preset_leak (fC) | +-2 | 0.90 | slow_cold | met |
-| overrange_empty_code, overrange_empty (fC), overrange_after (fC) | 0, 5, 35 | 0, 0.03, 0.25 | slow_cold and fast_cold | met |
+| preset_offset (mV) | +-15 | 9.4 | fast_cold | met |
+| mismatch_preset (mV) | +-15 | 4.4 | typ, 10 samples | met |
+| preset_leak (fC) | +-2 | 0.88 | slow_cold | met |
+| overrange_empty_code, overrange_empty (fC), overrange_after (fC) | 0, 5, 35 | 0, 0.03, 0.24 | slow_cold and fast_cold | met |
 | out_low, out_high (V) | 0.35, 0.85 | 0.383, 0.832 | ff at 1.08 V and 60 C, ss at 1.32 V and -20 C | met |
 
 The documents name the run behind each figure:
@@ -113,7 +115,8 @@ The documents name the run behind each figure:
 | E | `.ci/run` on a clean clone, before the model's block decks took the board's sources | commit 3d6bcb9 |
 | F | `.ci/run` on a clean clone, core drawn, the other blocks schematics | commit c6a369c |
 | G | `.ci/run` on a clean clone, every block drawn, before the dummy on `in` (preset offset missed) | commit 770428d |
-| H | `.ci/run` on a clean clone, the figures above | commit 7583de9 |
+| H | `.ci/run` on a clean clone, every block drawn, before the settle switches and the analog-only decks | commit 7583de9 |
+| I | `.ci/run` on a clean clone, the figures above | commit 171f885 |
 | X | the crossed corners, once outside CI | commit 97f9cac |
 
 The crossed corners, run once outside CI, are in `doc/notes.rst`. Every row holds there except

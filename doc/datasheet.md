@@ -42,13 +42,13 @@ From left to right: core, preamplifier, sampler, follower and bias, at one scale
 | Block | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | core (pump and discriminator) | 279.1 | 105.8 | 29,511 |
-| preamplifier | 233.4 | 340.8 | 79,553 |
+| preamplifier | 233.1 | 343.6 | 80,113 |
 | sampler | 272.3 | 317.3 | 86,401 |
-| follower | 312.0 | 315.5 | 98,426 |
+| follower | 312.8 | 316.3 | 98,929 |
 | bias | 86.4 | 64.6 | 5,578 |
-| channel, sum of the blocks | | | 299,469 |
+| channel, sum of the blocks | | | 300,532 |
 
-The areas are the bounding boxes that `signoff run` reports for each block (`area_um2`, run H).
+The areas are the bounding boxes that `signoff run` reports for each block (`area_um2`, run I).
 The channel's figure is the sum of the five blocks. The blocks are not yet assembled into one
 cell, so the channel's own wiring and any spacing between the blocks come on top of it. Most of
 the area is MIM capacitance: Cc and Cg (80 pF) in the sampler, the follower's 80 pF output
@@ -69,7 +69,7 @@ capacitor and its bias filter, and 58 pF of hold and filter capacitors in the pr
 | ibias | bias | 10 uA into the pin | master current, every bias is mirrored from it |
 | clk | digital in | 5 MHz, rail to rail | sequencer clock |
 | slot | digital in | rail to rail | acquisition slot, high for a measurement |
-| rst_n | digital in | rail to rail | asynchronous reset of the sequencer, active low; while low it also ties every held bias gate to its reference |
+| rst_n | digital in | rail to rail | asynchronous reset of the sequencer, active low, which also ties every held bias gate to its reference while low |
 | trim0, trim1, trim2 | digital in | static | threshold trim code, trim2 is the most significant bit |
 | code0, code1, code2 | digital out | 1 pF load | pump code of the last slot, valid from tick 28 until the next slot |
 | ovf | digital out | 1 pF load | residual out of range: comparator still above threshold at the second sample, at any code |
@@ -130,7 +130,8 @@ gigaohms pull it in. Once `rst_n` is high the switches are open and the holds fi
 The `startup` bench checks the sequence on the whole channel with every block extracted. It
 ramps vdd, vph, vbase, vthr and ibias from zero in 10 us with `rst_n` low and the clock stopped,
 releases `rst_n` and starts the clock 30 us after the ramp ends, and runs three slots of 0, 0.42
-and 3.5 pC. STARTUP_RESULT
+and 3.5 pC, ending at the third read. In run I every corner coded the three slots right and read
+the 3.5 pC back within 1.4 to 2.3 fC, with the gain from the first two slots of the same run.
 
 ## Slot timing
 
@@ -156,7 +157,7 @@ that ends while the pump is running stops the pump at once, and the next slot st
 
 ## Results
 
-Every figure below comes from run H (`.ci/run` on a clean clone of commit 7583de9, with `signoff
+Every figure below comes from run I (`.ci/run` on a clean clone of commit 171f885, with `signoff
 run` on the channel and on each drawn block), and gives the worst over the corners and samples
 that the row runs, with where it lies. Every analog block is drawn and simulated extracted: the
 core from Magic's own netlist, the preamplifier, sampler, follower and bias from their
@@ -166,20 +167,22 @@ kept. "Model" is the real-number model with the parameters that its bench measur
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
 | wrong codes, one charge in each range | 0 | 0 | every corner |
-| read-back error, code x 0.4375 pC + residual (fC) | 35 | 5.38 | slow_cold |
+| read-back error, code x 0.4375 pC + residual (fC) | 35 | 6.70 | slow_hot |
 | code for 3.5 pC | 7 | 7 | every corner |
 | settling of 3.5 pC to 1 % of 0.44 pC, worst phase (us) | 2.0 (target 1.8) | 1.76 | slow_cold |
 | charge over 0.3 to 1.5 us: wrong codes, ovf, read-back error (fC) | 0, 0, 35 | 0, 0, 1.48 | every corner |
-| residual nonlinearity, 0 to 0.44 pC (% of 0.44 pC) | 1.0 | 0.037 | fast_cold |
-| ENC, 15 pF, 4 us CDS window (e rms, estimate) | 500 | 424.6 | slow_hot |
+| residual nonlinearity, 0 to 0.44 pC (% of 0.44 pC) | 1.0 | 0.089 | fast_cold |
+| ENC, 15 pF, 4 us CDS window (e rms, estimate) | 500 | 424.7 | slow_hot |
 | quantum against the mean of seven, 10 samples a corner (%) | 1.0 | 0.33 | typ |
-| threshold after trim against 0.49 pC, 16 samples (fC) | 12 | 5.37 | slow_hot |
+| threshold after trim against 0.49 pC, 16 samples (fC) | 12 | 4.05 | slow_cold |
 | trim step (fC) | 20 | 12.8 | slow_hot |
 | power (mW) | 1.2 | 1.144 | typ |
 | phase margin, smallest of four loops (deg) | 45 | 46.3 | typ (46.3 to 49.0) |
-| model against transistors, residual (% of its range) | 1.0 | 0.28 | typ |
-| step of the transfer at a range edge (fC) | 4.4 | 1.09 | typ, model |
-| pre after preset, against vbase (mV) | 15 | 8.2 | fast_cold (0.2 to 8.2) |
+| model against transistors, residual (% of its range) | 1.0 | 0.40 | typ |
+| step of the transfer at a range edge (fC) | 4.4 | 0.75 | typ, model |
+| wrong codes in the first three slots from zero supplies | 0 | 0 | every corner |
+| read-back error of 3.5 pC after power-up (fC) | 35 | 2.32 | slow_hot |
+| pre after preset, against vbase (mV) | 15 | 9.4 | fast_cold (0.9 to 9.4) |
 | out at s = 0 and 0.30 V, both ends of supply and temperature (V) | 0.35 to 0.85 | 0.383 to 0.832 | ff at 1.08 V and 60 C, ss at 1.32 V and -20 C |
 
 The sequencer's figures are in the verification table below. Not met: the plan's 400 ns
@@ -213,8 +216,10 @@ without a visible step.
 ![linearity](linearity.png)
 
 Twelve charges from 0 to 0.44 pC, read at `out` on transistors at each corner, against a line
-fitted to each corner's points, in run H. The deviation stays within 0.037 % of
-0.44 pC (0.16 fC) against the specification's 1 % (and its 0.5 % stretch).
+fitted to each corner's points, in run I. The deviation stays within 0.089 % of 0.44 pC
+(0.39 fC) against the specification's 1 % (and its 0.5 % stretch). The bench runs on the analog
+part with the sequencer's phases from sources, because no quantum is sent below the threshold.
+Run H read 0.037 % on the whole channel, and the design notes compare the two forms.
 
 ## Noise
 
@@ -224,7 +229,7 @@ The noise is an estimate, because ngspice has no periodic noise analysis and its
 silent in transient. The `.noise` spectrum of the channel in its integrating state is weighted
 by the CDS transfer 4 sin^2(pi f T) with T = 4 us and by the sampler's RC, and the kT/C of both
 samples, the leakage shot noise and the follower's noise at `out` are added in quadrature. The
-estimate at slow_hot is 424.6 e rms with every block drawn (run H), against 500 e rms and the
+estimate at slow_hot is 424.7 e rms with every block drawn (run I), against 500 e rms and the
 project's 450 e aim.
 
 The estimate leaves out:
@@ -237,7 +242,7 @@ The estimate leaves out:
 ## Power
 
 1.144 mW at typical and 1.2 V over one slot with three quanta, from every supply and
-reference, with every block drawn (`power` bench, run H), against 1.2 mW and the project's
+reference, with every block drawn (`power` bench, run I), against 1.2 mW and the project's
 1.17 mW margin for the hole mode's second comparator. By the design's branch currents, not by a
 measurement, the preamplifier takes about 0.85 mA of it, the discriminator about 20 uA, the follower 21 uA and
 the bias branches about 15 uA.
@@ -265,8 +270,8 @@ The search runs as follows:
    of 490 fC, walking on while both lie on one side.
 5. Keep the code whose firing charge is nearer to 490 fC.
 
-A channel needs at least four firing charges. In run H the trim step is 12.0 fC at typical and
-12.8 fC at worst (slow_hot), and codes 0 and 7 fire 79.4 fC apart at typical (`trim_dac`
+A channel needs at least four firing charges. In run I the trim step is 12.0 fC at typical and
+12.8 fC at worst (slow_hot), and codes 0 and 7 fire 79.3 fC apart at typical (`trim_dac`
 bench), so the range covers three sigma of the preamplifier's and comparator's offset.
 
 `make trim-record` runs the same procedure on the model over 300 mismatch samples, each a
@@ -278,10 +283,10 @@ on a code, and the largest error after trim is 5.37 fC.
 ## Offsets after trim
 
 The threshold offset is stated after trim. Over 16 mismatch samples at each of slow_cold and
-slow_hot, the trimmed firing charge lies within 5.37 fC of 0.49 pC, against 12 fC, and 0.49 pC
-stays inside the trim range at mean and 3 sigma, 0.051 of the way from code 0's firing charge at
-worst (slow_cold, run H). Before trim, the preset leaves `pre` 8.2 mV above vbase at worst
-(fast_cold) and the mismatch spread of that offset is below 0.3 mV over 10 samples at typ.
+slow_hot, the trimmed firing charge lies within 4.05 fC of 0.49 pC, against 12 fC, and 0.49 pC
+stays inside the trim range at mean and 3 sigma, 0.060 of the way from code 0's firing charge at
+worst (slow_cold, run I). Before trim, the preset leaves `pre` 9.4 mV above vbase at worst
+(fast_cold) and the mismatch spread of that offset is 0.63 mV over 10 samples at typ.
 
 ## Gain calibration
 
@@ -297,9 +302,10 @@ the mean on the extracted core.
 |---|---|---|
 | sequencer | self-checking testbench around the model, every range, 3.6 and 5 pC, late comparator edges, back-to-back slots, slot falling while pumping, rst_n in a slot, charge delivered over 0.3 to 2.4 us, a comparator that rises between the falling edge and the second sample | 0 failures |
 | reset | Icarus, every input unknown or toggling during reset | 0 unknown outputs |
-| sequencer flow | OpenROAD flow of the kit, slow and fast corners, 5 % derate, 5 MHz | setup slack 59.6 ns, hold slack 0.144 ns, 0 router violations |
+| sequencer flow | OpenROAD flow of the kit, slow and fast corners, 5 % derate, 5 MHz | setup slack 59.6 ns, hold slack 0.133 ns, 0 router violations |
 | drawn blocks | DRC and LVS of the core, preamplifier, sampler, follower and bias in sign-off, extraction by Magic, each block's own row on its extraction | clean, matched, rows met |
 | merged netlists | fingers of each extraction summed into the schematic's devices, each group within 1 % of the schematic's width or MIM area (`tcl/merge.tcl`) | every group matched |
+| start-up | `startup` bench at every corner from zero supplies, `rst_n` released at the stated minimum, three slots | codes right, 3.5 pC read back within 2.3 fC |
 | planted faults | trim bits 1 and 2 swapped, one quantum 3 % small, a broken unit in the core, a sequencer that wraps past code 7 | all four caught |
 
 Open items stay in `signoff/pending` with their best figures.
