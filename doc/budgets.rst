@@ -112,85 +112,133 @@ filter pole, because kT/C, the follower and the bypass remainder alone make abou
 CPU time of a whole run
 -----------------------
 
-``scripts/bench_times.py`` prints the time of every bench after each configuration, summed over
-its runs. Each ngspice run has one thread, so the time of a run is its CPU time. Run H is
-``.ci/run`` on a clean clone on 8 cores, with every block drawn and extracted. The transfer and
-trim records ran beside it for about six minutes near the end of the channel's run.
+The sign-off's budget is the specification's aim of 30 minutes on 8 cores and at most 240 CPU
+minutes for the whole ``.ci/run``, with the start-up rows in it. Four levers brought it down:
+
+- The trim search, linearity, preset and baseline run on ``channel_driven``, the analog part
+  behind the channel's own phase drivers, with the phases from sources and no clock or
+  co-simulation. No logic acts in them before the measured event. The design notes compare each
+  with its whole-channel form.
+- The four ramps of a trim sample run in one ngspice session, so the kit's models are read once.
+- The clock is only on the board of decks with logic, because its edges set breakpoints in every
+  deck that carries it.
+- The drawn blocks' configurations run beside the channel's, whose longest runs leave cores idle
+  near its end.
+
+``scripts/signoff_all.sh`` prints the CPU of each configuration (user and system time of its
+process tree), and ``scripts/bench_times.py`` the time of every bench summed over its runs, from
+the files that each run writes. Each ngspice run has one thread, so the time of a run is its CPU
+time while no more runs than cores share the machine. Both runs below are ``.ci/run`` on a clean
+clone with an empty HOME on the same 8-core machine, one after the other, so their times compare.
+The first is the design before this work (commit 8e0960c, the sources of run H with the documents
+after it), whose lock check failed on the new start-up rows while every bench ran. The second is
+run I.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU (min)
+     - Before (min)
+     - Run I (min)
    * - trim (four ramps a sample)
      - 32
-     - 88.0
+     - 41.5
+     - 9.5
    * - function
      - 4
-     - 66.4
+     - 33.1
+     - 30.2
    * - linearity
      - 4
-     - 35.2
+     - 18.0
+     - 4.7
    * - slow_charge
      - 4
-     - 33.6
+     - 15.7
+     - 14.1
+   * - startup (new)
+     - 4
+     - 
+     - 8.0
    * - trim_dac
      - 4
-     - 12.9
-   * - model (block benches, four channel slots, model sweeps)
-     - 1
-     - 9.2
-   * - preset
-     - 4
-     - 9.3
-   * - overrange
-     - 2
-     - 8.9
+     - 6.2
+     - 3.9
    * - full_scale
      - 4
-     - 8.2
+     - 4.5
+     - 4.8
+   * - overrange
+     - 2
+     - 4.5
+     - 3.7
    * - quanta, extracted core
      - 40
-     - 7.8
+     - 4.3
+     - 3.2
+   * - model (block benches, four channel slots, model sweeps)
+     - 1
+     - 4.0
+     - 3.4
+   * - preset
+     - 4
+     - 4.0
+     - 0.8
    * - baseline
      - 14
-     - 5.7
+     - 2.8
+     - 0.8
    * - follower
      - 16
-     - 4.0
-   * - flow (OpenROAD, one thread)
-     - 1
-     - 3.0
+     - 2.2
+     - 1.9
    * - noise, power, preamp_op, stability
      - 8
-     - 5.7
+     - 2.8
+     - 2.4
+   * - flow (OpenROAD, one thread)
+     - 1
+     - 1.5
+     - 1.2
    * - logic (Icarus)
      - 1
-     - 0.1
+     - 0.0
+     - 0.0
    * - channel, all benches
      - 
-     - 297.8
-   * - planted faults in the channel configuration (wall time)
-     - 3
-     - 9.4
-   * - core, preamplifier, sampler, follower and bias configurations (wall time)
-     - 
-     - about 6
-   * - whole run (user CPU time of ``.ci/run``)
-     - 
-     - 334
+     - 145.0
+     - 92.6
 
-The channel's run took 2924 s and ``.ci/run`` 3220 s. The longest single runs are the function bench (17.6 minutes at
-its slowest corner) and the slow-charge bench (9.3 minutes), so the wall time is set by the
-four function runs and the trim samples packed around them. Against run F (203 CPU minutes,
-1825 s), every channel bench now simulates four drawn blocks with their extracted capacitance,
-which made the function bench about 1.5 times slower, and the slow-charge bench is new. The
-30-minute aim on 8 cores is therefore missed, and ``.ci/run`` stays inside the 120-minute bound.
-Meeting the aim would take about 60 CPU minutes off the channel: the trim search over fewer
-samples or shorter ramps, and the function and linearity benches on fewer slots, each of which
-needs its row's coverage argued again. The times are wall times of single-threaded runs, so
-they move by some percent from run to run.
+.. list-table::
+   :header-rows: 1
+
+   * - Whole ``.ci/run``
+     - Before
+     - Run I
+   * - CPU, user and system (min)
+     - 169.5
+     - 102.2
+   * - wall on 8 cores (min)
+     - 27.5
+     - 18.1
+   * - planted faults in the channel configuration, wall (s)
+     - 308
+     - 257
+
+The block configurations took 9.0 CPU minutes in run I (core 3.9, follower 3.3, preamplifier 1.0,
+sampler 0.4, bias 0.4), beside the channel's run. The function bench is now the longest single run
+(8.2 minutes at fast_cold) and about a third of the CPU, with the slow-charge bench the next. Both
+keep the whole channel, because the logic acts during their measurement.
+
+Run H reported 334 CPU minutes on its machine, from this table's sum of run times while the
+records ran beside it, and a whole ``.ci/run`` of the same design on two cores alone took 257 CPU
+minutes by ``time``. The design before this work took 169.5 CPU minutes here, so that machine was
+about 1.5 times slower than this one per run. Scaled by that factor, run I would take about 150
+CPU minutes there.
+
+A 2-core machine runs the same CPU on two cores, so the wall time is about half the CPU plus the
+parts that run alone (build, Tcl tests, the faults' longest run). TWO_CORE_RESULT
 
 Full-scale timing
 -----------------
