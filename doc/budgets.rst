@@ -237,8 +237,17 @@ minutes by ``time``. The design before this work took 169.5 CPU minutes here, so
 about 1.5 times slower than this one per run. Scaled by that factor, run I would take about 150
 CPU minutes there.
 
-A 2-core machine runs the same CPU on two cores, so the wall time is about half the CPU plus the
-parts that run alone (build, Tcl tests, the faults' longest run). TWO_CORE_RESULT
+Run J is ``.ci/run`` on a clean clone of commit f58c842, the sources of run I with the documents
+and this CPU report after it, held to two cores of the same machine with ``taskset``, which
+signoff follows. Every configuration ended in SIGNOFF PASS. It took 69.9 minutes and 138.7 CPU
+minutes. Each run took about a third more CPU than on 8 cores (the function bench 42.6 minutes
+against 30.2), because the two cores are busy together for the whole run. The wall time is
+about half the CPU, as in the review's run of the earlier design (131 minutes for 257).
+
+On a 2-core machine 1.5 times slower than this one, as the one behind run H, the same run would
+take about 105 minutes, inside CI's 120 minutes by about 15 %. The function bench (four runs of
+up to 14 minutes on two cores) and the slow-charge bench are the levers left, and both keep the
+whole channel because the logic acts during their measurement.
 
 Full-scale timing
 -----------------

@@ -374,7 +374,8 @@ tests that the hole mode must bring.
      - The trim search, linearity, preset and baseline run on the analog part behind its own
        phase drivers, the trim ramps of a sample in one ngspice session, and the clock only in
        decks with logic. Each configuration prints its CPU.
-     - ``.ci/run``'s CPU, each bench's time and the two-core estimate in the budgets (run I).
+     - ``.ci/run``'s CPU and each bench's time on 8 cores (run I, 102 CPU minutes, 18 minutes)
+       and held to two cores (run J, 70 minutes), in the budgets.
    * - F3
      - The extracted preamplifier's phase margin is 46.3 degrees against 45, and its headroom
        30.96 mV against 30.
@@ -388,7 +389,7 @@ tests that the hole mode must bring.
      - major
      - The budget is 240 CPU minutes and 30 minutes on 8 cores for the whole ``.ci/run``, with
        the start-up rows in it. Start-up runs end at their third read.
-     - ``.ci/run``'s CPU (run I) and the budgets.
+     - ``.ci/run``'s CPU in runs I and J, and the budgets.
    * - Q2
      - A power-up time given as a maximum allows a release before ``bp_filt`` has settled, and
        the keeper then holds ``out`` near 0 V.

@@ -904,7 +904,8 @@ two CDS samples of each slot, the span in which the sequencer would send a quant
 every deck that includes the board, whether or not it has logic. The ``trim_dac`` deck, which
 drives ``channel_analog`` through resistors, went from 41.7 to 29.6 CPU s at typ on the schematic
 with it, and ``step_fc`` from 11.525 to 11.546 fC. The model and noise benches include the board
-as well, and their CPU without the clock was not measured.
+as well. In whole runs on one machine the model bench went from 242 to 202 s and the noise bench
+stayed at 47 to 48 s (budgets).
 
 Each form was run once at typ with ``--schematic``, because the drawn preamplifier and follower
 do not yet have the settle switches. CPU is user plus system time of ``signoff sim`` with one run

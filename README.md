@@ -117,6 +117,7 @@ The documents name the run behind each figure:
 | G | `.ci/run` on a clean clone, every block drawn, before the dummy on `in` (preset offset missed) | commit 770428d |
 | H | `.ci/run` on a clean clone, every block drawn, before the settle switches and the analog-only decks | commit 7583de9 |
 | I | `.ci/run` on a clean clone, the figures above | commit 171f885 |
+| J | `.ci/run` on a clean clone held to two cores | commit f58c842 |
 | X | the crossed corners, once outside CI | commit 97f9cac |
 
 The crossed corners, run once outside CI, are in `doc/notes.rst`. Every row holds there except
@@ -142,12 +143,15 @@ model's transfer from 0 to 3.6 pC in `doc/records/transfer.csv` with the paramet
 `scripts/records.py` writes the linearity and noise records from the run folders of a whole
 sign-off run.
 
-The channel's benches took 298 CPU minutes in run H (`scripts/bench_times.py`), of which the
-trim search is 88, the function bench 66, linearity 35 and the slow-charge bench 34, and the
-planted faults about 9 more; the block configurations add about 6. The channel's run took
-2924 s and `.ci/run` 3220 s (334 CPU minutes) on 8 cores, so it misses its 30-minute aim on
-8 cores and stays inside the 120-minute bound; `doc/budgets.rst` keeps the sums and what they would need. The transfer and
-trim records were written on the same machine during the last minutes of the channel's run.
+`make bench BENCH=startup CORNER=slow_cold` powers the channel up from zero supplies and runs its
+first three slots.
+
+`.ci/run` took 18.1 minutes and 102 CPU minutes on 8 cores in run I, against 27.5 minutes and
+170 CPU minutes for the design before the analog-only decks on the same machine. The function
+bench (30 CPU minutes) and the slow-charge bench (14) keep the whole co-simulated channel and
+are now the largest part. `scripts/signoff_all.sh` prints the CPU of each configuration and the
+time of each bench, and `doc/budgets.rst` keeps the sums. Held to two cores of the same machine, a clean `.ci/run`
+(run J) took 70 minutes and 139 CPU minutes, and every configuration ended in SIGNOFF PASS.
 
 ## Tools
 
