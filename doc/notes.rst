@@ -518,7 +518,7 @@ CPU time, so every channel bench and the preamplifier's own configuration simula
 netlist.
 
 Stepping options in the preamplifier's configuration
----------------------------------------------------
+----------------------------------------------------
 
 The preamplifier's configuration was first written with ``itl1=500 gminsteps=200
 srcsteps=200``. With them the stability bench failed its operating point even on the schematic,
@@ -1000,8 +1000,9 @@ vdd and kept ``out`` near 0 V.
 
 We put a settle switch beside each keeper, a 1 um by 0.5 um thin-oxide NMOS from the held gate to
 its reference with its gate on ``settle``, which the ``rst_n`` receiver drives in
-``channel_driven``. The length keeps the charge that it leaves on the hold small and its leakage
-beside the keeper's far below the keeper's own conductance. The sink and fold gates were already
+``channel_driven``. The length keeps the charge that it leaves on the hold and its off-state
+leakage small, and the noise estimate did not move (424.7 e rms in run I against 424.6 e rms in
+run H). The sink and fold gates were already
 refreshed in every reset, but that refresh needs the sequencer's reset output, so they got
 switches of their own.
 
