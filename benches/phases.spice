@@ -10,7 +10,8 @@ xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
 * finds every held gate tied to its reference. With the keepers alone the operating point railed
 * pre on one mismatch sample at slow_cold. After that the settle switches are open as in a running
 * channel.
-Vrst rst_n 0 pwl(0 0 150n 0 151n {vdd})
+Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
+Rrst rst_board rst_n 50
 xrx_comp comp_b comp vdd 0 sg13g2_inv_1                         ; the sequencer's comparator receiver
 Vpump pump_b 0 {vdd}
 

@@ -226,6 +226,13 @@ run I.
      - 308
      - 257
 
+Three more levers were tried with single runs at typ and left out. KLU saved 3 % on the function
+bench (273 against 281 CPU s on the schematic). A maximum step of 100 ns in place of the
+function bench's 20 ns saved 4 % and moved its read-back error from 29.9 to 37.7 fC on the
+schematic, so the step stays. A trim DAC ramp that covers the first 300 fC in 0.4 us ran in the
+same CPU as the full ramp (29.7 against 29.6 s), because the operating point of each code sets the
+time.
+
 The block configurations took 9.0 CPU minutes in run I (core 3.9, follower 3.3, preamplifier 1.0,
 sampler 0.4, bias 0.4), beside the channel's run. The function bench is now the longest single run
 (8.2 minutes at fast_cold) and about a third of the CPU, with the slow-charge bench the next. Both
