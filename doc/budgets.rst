@@ -251,6 +251,13 @@ minutes. Each run took about a third more CPU than on 8 cores (the function benc
 against 30.2), because the two cores are busy together for the whole run. The wall time is
 about half the CPU, as in the review's run of the earlier design (131 minutes for 257).
 
+Run K is ``.ci/run`` on a clean clone of commit ac9b513, which drives ``rst_n`` of the analog
+decks through 50 Ohm, on 8 cores of the same machine about an hour after run I. Every
+configuration ended in SIGNOFF PASS. It took 26.8 minutes and 164 CPU minutes. Every bench took
+about 1.6 times its run I time, the OpenROAD flow as well (104 against 71 s), whose work the
+change does not touch, so the machine ran slower that hour. The 30-minute aim then held by about
+3 minutes, and a 2-core run at that speed would take about 110 minutes.
+
 On a 2-core machine 1.5 times slower than this one, as the one behind run H, the same run would
 take about 105 minutes, inside CI's 120 minutes by about 15 %. The function bench (four runs of
 up to 14 minutes on two cores) and the slow-charge bench are the levers left, and both keep the

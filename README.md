@@ -118,6 +118,7 @@ The documents name the run behind each figure:
 | H | `.ci/run` on a clean clone, every block drawn, before the settle switches and the analog-only decks | commit 7583de9 |
 | I | `.ci/run` on a clean clone, the figures above | commit 171f885 |
 | J | `.ci/run` on a clean clone held to two cores | commit f58c842 |
+| K | `.ci/run` on a clean clone, the final sources | commit ac9b513 |
 | X | the crossed corners, once outside CI | commit 97f9cac |
 
 The crossed corners, run once outside CI, are in `doc/notes.rst`. Every row holds there except
@@ -151,7 +152,9 @@ first three slots.
 bench (30 CPU minutes) and the slow-charge bench (14) keep the whole co-simulated channel and
 are now the largest part. `scripts/signoff_all.sh` prints the CPU of each configuration and the
 time of each bench, and `doc/budgets.rst` keeps the sums. Held to two cores of the same machine, a clean `.ci/run`
-(run J) took 70 minutes and 139 CPU minutes, and every configuration ended in SIGNOFF PASS.
+(run J) took 70 minutes and 139 CPU minutes, and every configuration ended in SIGNOFF PASS. The
+same machine runs at varying speed: run K, on the final sources an hour after run I, took 26.8
+minutes and 164 CPU minutes on 8 cores, with every bench about 1.6 times slower.
 
 ## Tools
 
