@@ -14,7 +14,7 @@ PARAMS   := model/params_typ.svh
 RECORDS  := doc/records
 PLOT_LIB := $(BUILD)/python
 
-.PHONY: all setup rtl layout merged layout-png logic flow transfer trim-record plots function bench tcl-test signoff test clean
+.PHONY: all setup rtl layout merged layout-png logic flow transfer trim-record plots function bench holes tcl-test signoff test clean
 
 all: rtl layout merged
 
@@ -86,6 +86,14 @@ function: setup rtl layout merged
 
 bench: setup rtl layout merged
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# HOLE SWEEP
+# Every hole row at every corner, longer than CI can hold. Its verdict, CPU and table are kept in
+# doc/records/holes.md whatever the verdict, under the commit that ran them.
+holes: setup rtl layout merged
+	-python3 scripts/cpu_time.py $(SIGNOFF) run sweeps/holes.toml > $(BUILD)/holes.log 2>&1
+	bash scripts/holes_record.sh $(BUILD)/holes.log $(BUILD)/signoff/holes/spec \
+	    "$$(git rev-parse --short HEAD)" > $(RECORDS)/holes.md
 
 # TESTS
 tcl-test: setup

@@ -7,6 +7,12 @@
 * operating point.
 .param ramp_from=1 ramp_time=10u
 
+* POLARITY
+* Every deck sets holes, 1 for hole collection and 0 for electrons. The references, the
+* detector's charge and its leakage follow it.
+.param charge_sign={1 - 2*holes}
+.param vbase_level={0.30 + 0.55*holes} vthr_level={0.79 - 0.43*holes} vclamp_level={0.28*holes}
+
 * SUPPLY
 Vsupply vdd_board 0 pwl(0 {ramp_from*vdd} {ramp_time} {vdd})
 Rsupply vdd_board vdd 0.2
@@ -19,13 +25,20 @@ Cph vph 0 10n
 Vpl_src vpl_board 0 0
 Rpl vpl_board vpl 100
 Cpl vpl 0 10n
-Vbase_src vbase_board 0 pwl(0 {ramp_from*0.30} {ramp_time} 0.30)
+Vbase_src vbase_board 0 pwl(0 {ramp_from*vbase_level} {ramp_time} {vbase_level})
 Rbase vbase_board vbase 100
 Cbase vbase 0 10n
-Vthr_src vthr_board 0 pwl(0 {ramp_from*0.79} {ramp_time} 0.79)
+Vthr_src vthr_board 0 pwl(0 {ramp_from*vthr_level} {ramp_time} {vthr_level})
 Rthr vthr_board vthr 100
 Cthr vthr 0 10n
+Vclamp_ref_src vclamp_board 0 pwl(0 {ramp_from*vclamp_level} {ramp_time} {vclamp_level})
+Rclamp_ref vclamp_board vclamp 100
+Cclamp_ref vclamp 0 10n
 Ibias_sink ibias 0 pwl(0 {ramp_from*10u} {ramp_time} 10u)
+
+* POLARITY PIN
+Vholes holes_board 0 pwl(0 {ramp_from*holes*vdd} {ramp_time} {holes*vdd})
+Rholes holes_board holes 1k
 
 * TRIM
 Vtrim0 trim0_board 0 {trim_code0*vdd}
@@ -39,7 +52,7 @@ Rtrim2 trim2_board trim2 1k
 .param leakage=100p
 Cdet det 0 15p
 Rdet det in 50
-Ileak det 0 {leakage}
+Ileak det 0 {charge_sign*leakage}
 
 * ADC
 Cadc out 0 10p

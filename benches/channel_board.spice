@@ -1,8 +1,8 @@
 * The whole channel on its board, with the co-simulated sequencer and the loads of its outputs.
 
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-xdut in pre out cal vph vpl vbase vthr ibias clk slot rst_n trim0 trim1 trim2
-+ code0 code1 code2 ovf vdd 0 channel
+xdut in pre out cal vph vpl vbase vthr vclamp ibias clk slot rst_n trim0 trim1 trim2
++ holes code0 code1 code2 ovf vdd 0 channel
 
 * CLOCK
 * Only here, because a clock's edges also set breakpoints in decks that have no logic. It runs

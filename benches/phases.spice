@@ -1,7 +1,7 @@
 * The analog part of the channel on its board, with the sequencer's phases from sources.
 * Decks set slot_start, the time of tick 0 of their first slot.
 
-xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
+xdut in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes comp
 + rst_n settle reset_b park_b track_b bypass_b clamp_b
 + pump_b pump_b pump_b pump_b pump_b pump_b pump_b vdd 0 channel_driven
 
@@ -13,7 +13,7 @@ xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
 Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
 Rrst rst_board rst_n 50
 xrx_comp comp_b comp vdd 0 sg13g2_inv_1                         ; the sequencer's comparator receiver
-Vpump pump_b 0 {vdd}
+Vpump pump_b 0 {(1 - holes)*vdd}                                  ; plates idle at vpl for electrons, vph for holes
 
 * PHASES
 * The whole channel's phase edges are 300 ps ramps that start 1.68 ns after the clock edge that

@@ -4,6 +4,7 @@
 .include benches/board.spice
 .include benches/phases.spice
 
+.param holes=0
 .param trim_code0=0 trim_code1=0 trim_code2=1
 
 * SLOTS

@@ -4,14 +4,14 @@
 
 * ANALOG PART
 * Every block with its switch controls on ports, for benches that hold the controls at DC.
-.subckt channel_analog in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
-+ reset park track bypass clamp settle pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd vss
+.subckt channel_analog in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes
++ comp reset park track bypass clamp settle pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd vss
 XCinj in cal cap_cmim w=18.2u l=18.2u                            ; 0.5 pF test charge, top plate on in
 xbias ibias bn_pre bp_pre bn_disc bp_fol vdd vss bias
 xpreamp in pre vbase reset settle bn_pre bp_pre vdd vss preamp
-xcore in pre vthr trim0 trim1 trim2 comp pump0 pump1 pump2 pump3 pump4 pump5 pump6
+xcore in pre vthr trim0 trim1 trim2 holes comp pump0 pump1 pump2 pump3 pump4 pump5 pump6
 + vph vpl bn_disc vdd vss core
-xsampler pre s vbase track park bypass clamp vdd vss sampler
+xsampler pre s vbase vclamp track park bypass clamp vdd vss sampler
 xfollower s out bp_fol settle vdd vss follower
 
 * WIRE LOADS
@@ -26,11 +26,11 @@ Cb_inj cal vss 3f                                                ; Cinj bottom p
 * ANALOG PART BEHIND ITS LOGIC BOUNDARY
 * The rst_n receiver and the drivers of the sequencer's phases around the analog part. Benches in
 * which no logic acts before the measured event drive the phases here from sources.
-.subckt channel_driven in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
-+ rst_n settle reset_b park_b track_b bypass_b clamp_b
+.subckt channel_driven in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes
++ comp rst_n settle reset_b park_b track_b bypass_b clamp_b
 + pump0_b pump1_b pump2_b pump3_b pump4_b pump5_b pump6_b vdd vss
 
-xanalog in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
+xanalog in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes comp
 + reset park track bypass clamp settle pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd vss
 + channel_analog
 
@@ -70,10 +70,10 @@ Cw_pump6 pump6 vss 20f
 .ends channel_driven
 
 * WHOLE CHANNEL
-.subckt channel in pre out cal vph vpl vbase vthr ibias clk slot rst_n trim0 trim1 trim2
-+ code0 code1 code2 ovf vdd vss
+.subckt channel in pre out cal vph vpl vbase vthr vclamp ibias clk slot rst_n trim0 trim1 trim2
++ holes code0 code1 code2 ovf vdd vss
 
-xdriven in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
+xdriven in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes comp
 + rst_n rst_n_b reset_b park_b track_b bypass_b clamp_b
 + pump0_b pump1_b pump2_b pump3_b pump4_b pump5_b pump6_b vdd vss channel_driven
 
@@ -83,11 +83,12 @@ xdriven in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
 xrx_clk clk_b clk vdd vss sg13g2_inv_1
 xrx_slot slot_b slot vdd vss sg13g2_inv_1
 xrx_comp comp_b comp vdd vss sg13g2_inv_1
-arx [comp_b slot_b rst_n_b clk_b] [comp_bd slot_bd rst_n_bd clk_bd] logic_in
+xrx_holes holes_b holes vdd vss sg13g2_inv_1
+arx [holes_b comp_b slot_b rst_n_b clk_b] [holes_bd comp_bd slot_bd rst_n_bd clk_bd] logic_in
 
 * SEQUENCER
 * d_cosim takes the first node of a vector as its highest bit.
-alogic [~comp_bd ~slot_bd ~rst_n_bd ~clk_bd]
+alogic [~holes_bd ~comp_bd ~slot_bd ~rst_n_bd ~clk_bd]
 + [ovf_d code2_d code1_d code0_d pump6_d pump5_d pump4_d pump3_d pump2_d pump1_d pump0_d
 + clamp_n_d bypass_d track_d park_n_d reset_n_d] sequencer_logic
 atx [~ovf_d ~code2_d ~code1_d ~code0_d ~pump6_d ~pump5_d ~pump4_d ~pump3_d ~pump2_d ~pump1_d

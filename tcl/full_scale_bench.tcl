@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spice.tcl]
 
 namespace eval ::ludex::full_scale_bench {
+    variable holes [::ludex::spice::polarity $argv]
     variable charge 3.5e-12
     variable tick 200e-9
     variable tick0 0.6e-6       ;# slot rises at 0.45 us
@@ -16,13 +17,14 @@ namespace eval ::ludex::full_scale_bench {
 }
 
 proc ::ludex::full_scale_bench::deck {injection} {
+    variable holes
     variable charge
     variable tick
     variable tick0
     global root
     set final [expr {$tick0 + 27 * $tick}]
     set read [expr {$tick0 + 28.5 * $tick}]
-    return [string map [list @HEAD@ [::ludex::spice::channel_head $root {full scale}] \
+    return [string map [list @HEAD@ [::ludex::spice::channel_head $root {full scale} $holes] \
         @INJ@ $injection @AMPLITUDE@ [expr {$charge / 15e-9}] \
         @FROM@ [expr {$final - 0.5 * $tick}] @FINAL@ $final @READ@ $read \
         @STOP@ [expr {$read + 0.1e-6}]] {@HEAD@
@@ -32,7 +34,7 @@ Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
 Rrst rst_board rst_n 50
 Vslot_src slot_board 0 pwl(0 0 0.45u 0 0.451u {vdd})
 Rslot slot_board slot 50
-Iq det 0 pulse(0 @AMPLITUDE@ @INJ@ 5n 5n 10n 1)
+Iq det 0 pulse(0 {charge_sign*@AMPLITUDE@} @INJ@ 5n 5n 10n 1)
 Vcal_src cal_board 0 0
 Rcal cal_board cal 50
 

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl measure.tcl]
 
+set holes [::ludex::spice::polarity $argv]
 set span_pc 0.44
 set comp_fired 0.5         ;# V, the comparator swings rail to rail at every supply
 set log [file join $::env(SIGNOFF_DIR) run.log]
@@ -30,9 +31,9 @@ if {[llength $charges] != 12} {
 
 set fit [::ludex::measure::line_fit $charges $outputs]
 set slope [dict get $fit slope]
-if {$slope <= 0} {
-    error "linearity: out does not rise with charge"
+if {$holes ? $slope >= 0 : $slope <= 0} {
+    error "linearity: out does not move with charge in the direction of the polarity"
 }
-set error_pct [expr {100.0 * [dict get $fit deviation] / ($slope * $span_pc)}]
+set error_pct [expr {100.0 * [dict get $fit deviation] / (abs($slope) * $span_pc)}]
 puts "gain_v_per_pc = $slope"
 puts "error_pct = $error_pct"

@@ -14,6 +14,7 @@ namespace eval ::ludex::model_bench {
     variable board_vbase 0.30
     variable board_leakage_pa 100.0
     variable tick 200e-9
+    variable holes 0                        ;# polarity of the run, 1 for holes
 }
 
 proc ::ludex::model_bench::head {title} {
@@ -25,7 +26,9 @@ proc ::ludex::model_bench::head {title} {
 # Supply and references of the block decks through the board's source resistances, and the
 # discriminator's bias from the bias block as in the channel.
 proc ::ludex::model_bench::board {} {
-    return {Vsupply vdd_board 0 {vdd}
+    variable holes
+    return [string map [list @HOLES@ $holes] {.param holes=@HOLES@
+Vsupply vdd_board 0 {vdd}
 Rsupply vdd_board vdd 0.2
 Csupply vdd 0 100n
 Vph_src vph_board 0 2.0
@@ -34,12 +37,17 @@ Cph vph 0 10n
 Vpl_src vpl_board 0 0
 Rpl vpl_board vpl 100
 Cpl vpl 0 10n
-Vthr_src vthr_board 0 0.79
+Vthr_src vthr_board 0 {0.79 - 0.43*holes}
 Rthr vthr_board vthr 100
 Cthr vthr 0 10n
-Vbase_src vbase_board 0 0.30
+Vbase_src vbase_board 0 {0.30 + 0.55*holes}
 Rbase vbase_board vbase 100
 Cbase vbase 0 10n
+Vclamp_ref_src vclamp_board 0 {0.28*holes}
+Rclamp_ref vclamp_board vclamp 100
+Cclamp_ref vclamp 0 10n
+Vholes holes_board 0 {holes*vdd}
+Rholes holes_board holes 1k
 Ibias_sink ibias 0 10u
 xbias ibias bn_pre bp_pre bn_disc bp_fol vdd 0 bias
 Vtrim0_src trim0_board 0 {trim_code0*vdd}
@@ -47,7 +55,7 @@ Rtrim0 trim0_board trim0 1k
 Vtrim1_src trim1_board 0 {trim_code1*vdd}
 Rtrim1 trim1_board trim1 1k
 Vtrim2_src trim2_board 0 {trim_code2*vdd}
-Rtrim2 trim2_board trim2 1k}
+Rtrim2 trim2_board trim2 1k}]
 }
 
 proc ::ludex::model_bench::simulate {name text names} {
@@ -61,7 +69,7 @@ proc ::ludex::model_bench::simulate {name text names} {
 proc ::ludex::model_bench::quanta {} {
     set text "[head {model: quanta}]
 .param trim_code0=0 trim_code1=0 trim_code2=1
-xcore in pre vthr trim0 trim1 trim2 comp p0 p1 p2 p3 p4 p5 p6 vph vpl bn_disc vdd 0 core
+xcore in pre vthr trim0 trim1 trim2 holes comp p0 p1 p2 p3 p4 p5 p6 vph vpl bn_disc vdd 0 core
 ccomp comp 0 10f
 vhold hold 0 0.55
 vsense in hold 0
@@ -99,7 +107,7 @@ Rpre pre_board pre 50
 proc ::ludex::model_bench::discriminator_deck {title top control} {
     return "[head "model: $title"]
 .param trim_code0=0 trim_code1=0 trim_code2=1
-xcore in pre vthr trim0 trim1 trim2 comp p0 p0 p0 p0 p0 p0 p0 vph vpl bn_disc vdd 0 core
+xcore in pre vthr trim0 trim1 trim2 holes comp p0 p0 p0 p0 p0 p0 p0 vph vpl bn_disc vdd 0 core
 ccomp comp 0 10f
 vhold in 0 0.55
 Rp0 p0 0 200
@@ -148,7 +156,7 @@ proc ::ludex::model_bench::front_end {} {
 .include [file join $::root spice channel.spice]
 .include [file join $::root benches board.spice]
 .param trim_code0=0 trim_code1=0 trim_code2=1
-xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
+xdut in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes comp
 + reset park track bypass clamp 0 pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
 Vreset_src reset_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rreset reset_drive reset 200
@@ -220,7 +228,7 @@ proc ::ludex::model_bench::input_capacitance {} {
 .include [file join $::root spice channel.spice]
 .include [file join $::root benches board.spice]
 .param trim_code0=0 trim_code1=0 trim_code2=1
-xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
+xdut in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes comp
 + reset park track bypass clamp 0 pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
 Rreset reset 0 200
 Rpark park 0 200
@@ -275,7 +283,7 @@ echo \"result ratio \$&ratio\"
 proc ::ludex::model_bench::sampler {} {
     set text "[head {model: sampler}]
 .param trim_code0=0 trim_code1=0 trim_code2=1
-xsampler pre s vbase track park bypass clamp vdd 0 sampler
+xsampler pre s vbase vclamp track park bypass clamp vdd 0 sampler
 xfollower s out bp_fol 0 vdd 0 follower
 Cadc out 0 10p
 [board]

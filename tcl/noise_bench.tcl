@@ -7,11 +7,12 @@ source [file join $root tcl spice.tcl]
 source [file join $root tcl noise.tcl]
 
 namespace eval ::ludex::noise_bench {
+    variable holes [::ludex::spice::polarity $argv]
     variable period 4.0e-6      ;# CDS window, tick 8 to tick 28
     variable clamp_after 0.8e-6 ;# clamp stays on four ticks after bypass opens
     variable leakage 100e-12
     variable bias_m1 800e-6
-    variable vbase 0.30
+    variable vbase [expr {$holes ? 0.85 : 0.30}]
     variable f_stop 100e6
     variable f_readout 1e3      ;# dark frames renew the pedestal at least every millisecond
 }
@@ -22,6 +23,7 @@ namespace eval ::ludex::noise_bench {
 proc ::ludex::noise_bench::deck {state output} {
     global root env
     variable f_stop
+    variable holes
     lassign [sampler_capacitors] cc_size cg_size
     switch $state {
         integrating { set controls {reset 0 park 0 track 1 bypass 0 clamp 0} }
@@ -62,24 +64,25 @@ echo "result cg $&cg"
     }
     return [string map [list @AC@ $ac @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
         @ROOT@ $root @SOURCES@ $sources @OUTPUT@ $output @FSTOP@ $f_stop @STATE@ $state \
-        @CC@ $cc_size @CG@ $cg_size] {* noise of the channel, @STATE@
+        @CC@ $cc_size @CG@ $cg_size @HOLES@ $holes] {* noise of the channel, @STATE@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/channel.spice
 .include @ROOT@/benches/board.spice
 .param trim_code0=0 trim_code1=0 trim_code2=1
-.param leakage=0
+.param leakage=0 holes=@HOLES@
 
-xdut in pre s out cal vph vpl vbase vthr ibias trim0 trim1 trim2 comp
+xdut in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes comp
 + reset park track bypass clamp 0 pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
 @SOURCES@
-Rpump0 pump0 0 200
-Rpump1 pump1 0 200
-Rpump2 pump2 0 200
-Rpump3 pump3 0 200
-Rpump4 pump4 0 200
-Rpump5 pump5 0 200
-Rpump6 pump6 0 200
+Vpump pump_idle 0 {holes*vdd}
+Rpump0 pump0 pump_idle 200
+Rpump1 pump1 pump_idle 200
+Rpump2 pump2 pump_idle 200
+Rpump3 pump3 pump_idle 200
+Rpump4 pump4 pump_idle 200
+Rpump5 pump5 pump_idle 200
+Rpump6 pump6 pump_idle 200
 Vcal_src cal_board 0 0
 Rcal cal_board cal 50
 Rdc_in pre in 1G noisy=0
@@ -191,13 +194,15 @@ proc ::ludex::noise_bench::plain_integral {freqs psd f_low} {
 # A railed amplifier gives almost no output noise, so its estimate is refused.
 proc ::ludex::noise_bench::check_bias {results} {
     variable vbase
+    variable holes
     variable bias_m1
     set vpre [dict get $results vpre]
     set im1 [expr {[dict get $results im1_ua] * 1e-6}]
     puts stderr [format "operating point: pre %.3f V, in %.3f V, M1 %.1f uA" \
         $vpre [dict get $results vin] [expr {$im1 * 1e6}]]
-    if {$vpre < $vbase + 0.05 || $vpre > $vbase + 0.44} {
-        error "pre at $vpre V is outside vbase + 0.05 to vbase + 0.44 V"
+    set swing [expr {$holes ? $vbase - $vpre : $vpre - $vbase}]
+    if {$swing < 0.05 || $swing > 0.44} {
+        error "pre at $vpre V is not 0.05 to 0.44 V from vbase into the signal range"
     }
     if {abs($im1 - $bias_m1) > 0.1 * $bias_m1} {
         error "M1 carries [expr {$im1 * 1e6}] uA, more than 10 % off its bias"

@@ -222,11 +222,21 @@ proc ::ludex::spice::raw {path} {
     return [dict create names $names vectors $vectors]
 }
 
+# POLARITY
+# A command bench takes the word holes as its argument for a run in hole mode.
+proc ::ludex::spice::polarity {arguments} {
+    switch -- $arguments {
+        {} {return 0}
+        holes {return 1}
+        default {error "unknown polarity '$arguments', expected holes or nothing"}
+    }
+}
+
 # CHANNEL DECKS
 # Head of a whole-channel deck driven from Tcl: the cells that signoff gives, the channel, the
 # board, and the logic's model with the project's path filled in, because the run folder has
 # no $ROOT of its own.
-proc ::ludex::spice::channel_head {root title} {
+proc ::ludex::spice::channel_head {root title {holes 0}} {
     global env
     set logic [file join $env(SIGNOFF_DIR) channel_board.spice]
     if {![file exists $logic]} {
@@ -240,19 +250,21 @@ proc ::ludex::spice::channel_head {root title} {
         ".include $env(SIGNOFF_NETLIST)" \
         ".include $root/spice/channel.spice" \
         ".include $root/benches/board.spice" \
-        ".include $logic"] \n]
+        ".include $logic" \
+        ".param holes=$holes"] \n]
 }
 
 # Head of a deck on the analog part alone: the cells that signoff gives, the channel, the board,
 # and the sequencer's phases from sources. The deck sets slot_start.
-proc ::ludex::spice::driven_head {root title} {
+proc ::ludex::spice::driven_head {root title {holes 0}} {
     global env
     return [join [list "* $title" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
         ".include $root/spice/channel.spice" \
         ".include $root/benches/board.spice" \
-        ".include $root/benches/phases.spice"] \n]
+        ".include $root/benches/phases.spice" \
+        ".param holes=$holes"] \n]
 }
 
 # SESSIONS

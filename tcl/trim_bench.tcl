@@ -7,8 +7,12 @@ source [file join $root tcl spice.tcl]
 source [file join $root tcl trim.tcl]
 
 namespace eval ::ludex::trim_bench {
+    variable holes [::ludex::spice::polarity $argv]
     variable cinj 0.5e-12       ;# nominal test capacitor
-    variable cal_high 1.2       ;# cal rests here and falls by Q/Cinj
+    variable cal_span 1.2       ;# cal moves by Q/Cinj within this
+    # For electrons cal rests at 1.2 V and falls, for holes it rests at 0 V and rises.
+    variable cal_rest [expr {$holes ? 0.0 : 1.2}]
+    variable cal_sign [expr {$holes ? 1.0 : -1.0}]
     variable start 2.4e-6       ;# tick 9, as the charge of a slot arrives
     variable lead 0.4e-6        ;# fast part of the ramp, up to the low end
     variable settle 0.1e-6      ;# a crossing this soon after the slow part starts counts as below
@@ -34,14 +38,15 @@ proc ::ludex::trim_bench::ramp_time {low high} {
 # and the cal waveform before its transient. Nothing is parsed again, so the sample keeps its
 # mismatch from ramp to ramp.
 proc ::ludex::trim_bench::session_deck {} {
-    variable cal_high
+    variable cal_rest
+    variable holes
     global root
-    return [string map [list @HEAD@ [::ludex::spice::driven_head $root {trim ramps}] \
-        @CALHIGH@ $cal_high] {@HEAD@
+    return [string map [list @HEAD@ [::ludex::spice::driven_head $root {trim ramps} $holes] \
+        @CALREST@ $cal_rest] {@HEAD@
 .param trim_code0=0 trim_code1=0 trim_code2=0
 .param slot_start=0.6u
 
-Vcal_src cal_board 0 pwl(0 @CALHIGH@ 1u @CALHIGH@ 2u @CALHIGH@ 3u @CALHIGH@)
+Vcal_src cal_board 0 pwl(0 @CALREST@ 1u @CALREST@ 2u @CALREST@ 3u @CALREST@)
 Rcal cal_board cal 50
 .end
 }]
@@ -51,16 +56,18 @@ Rcal cal_board cal 50
 # Tick 0 is at 0.6 us, so the ramp starts at tick 9.
 proc ::ludex::trim_bench::ramp {code low_fc high_fc vdd} {
     variable cinj
-    variable cal_high
+    variable cal_span
+    variable cal_rest
+    variable cal_sign
     variable start
     variable lead
     foreach charge [list $low_fc $high_fc] {
-        if {$charge * 1e-15 / $cinj > $cal_high || $charge < 0} {
+        if {$charge * 1e-15 / $cinj > $cal_span || $charge < 0} {
             error "trim ramp: $charge fC is beyond the cal range"
         }
     }
-    set cal_low [expr {$cal_high - $low_fc * 1e-15 / $cinj}]
-    set cal_end [expr {$cal_high - $high_fc * 1e-15 / $cinj}]
+    set cal_low [expr {$cal_rest + $cal_sign * $low_fc * 1e-15 / $cinj}]
+    set cal_end [expr {$cal_rest + $cal_sign * $high_fc * 1e-15 / $cinj}]
     set slow_start [expr {$start + $lead}]
     set stop [expr {$slow_start + [ramp_time $low_fc $high_fc]}]
 
@@ -69,7 +76,7 @@ proc ::ludex::trim_bench::ramp {code low_fc high_fc vdd} {
         lappend commands "alter vtrim$bit dc = [expr {(($code >> $bit) & 1) * $vdd}]"
     }
     lappend commands \
-        "alter @vcal_src\[pwl\] = \[ 0 $cal_high $start $cal_high $slow_start $cal_low $stop $cal_end \]" \
+        "alter @vcal_src\[pwl\] = \[ 0 $cal_rest $start $cal_rest $slow_start $cal_low $stop $cal_end \]" \
         "tran 20n $stop" \
         "unlet peak crossing" \
         "meas tran peak max v(comp) from=$start to=$stop" \

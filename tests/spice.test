@@ -155,13 +155,29 @@ test driven-head {a deck on the analog part includes the phases and not the logi
 } -body {
     set lines [split [::ludex::spice::driven_head $::root {trim ramp}] \n]
     set project {}
-    foreach line [lrange $lines 3 end] {
+    foreach line [lrange $lines 3 end-1] {
         lappend project [file tail [lindex $line 1]] [file exists [lindex $line 1]]
     }
-    list [lindex $lines 0] [lrange $lines 1 2] $project
+    list [lindex $lines 0] [lrange $lines 1 2] $project [lindex $lines end]
 } -cleanup {
     array unset ::env SIGNOFF_*
     array set ::env $saved
-} -result {{* trim ramp} {{.include header.spice} {.include netlist.spice}} {channel.spice 1 board.spice 1 phases.spice 1}}
+} -result {{* trim ramp} {{.include header.spice} {.include netlist.spice}} {channel.spice 1 board.spice 1 phases.spice 1} {.param holes=0}}
+
+test driven-head-holes {a deck in hole mode sets the polarity after the board} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) netlist.spice
+} -body {
+    lindex [split [::ludex::spice::driven_head $::root {trim ramp} 1] \n] end
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result {.param holes=1}
+
+test polarity-words {a command bench reads holes or nothing, and refuses any other word} -body {
+    list [::ludex::spice::polarity {}] [::ludex::spice::polarity holes] \
+        [catch {::ludex::spice::polarity electrons} message] $message
+} -result {0 1 1 {unknown polarity 'electrons', expected holes or nothing}}
 
 cleanupTests
