@@ -8,7 +8,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# slot and rst_n come from the board, comp from the channel's discriminator.
+# slot, rst_n and holes come from the board, comp from the channel's discriminator.
 set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_input_delay -clock clk -max 40 $inputs

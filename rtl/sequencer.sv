@@ -12,12 +12,13 @@ module sequencer #(
   input  logic       rst_n,
   input  logic       slot,
   input  logic       comp,
+  input  logic       holes,            // hole collection, static
   output logic       reset,            // preamplifier preset
   output logic       park,
   output logic       track,
   output logic       bypass,
   output logic       clamp,
-  output logic [6:0] pump,             // thermometer, one bit per quantum
+  output logic [6:0] pump,             // thermometer, one bit per quantum, inverted for holes
   output logic [2:0] code,
   output logic       ovf
 );
@@ -31,6 +32,25 @@ module sequencer #(
   logic                 pumping;
   logic                 resting;             // bypass tick after a burst
   logic                 done;
+  logic [6:0]           quanta;              // thermometer of the quanta sent
+  logic                 hole_mode;
+  logic                 mode_loaded;
+
+  // POLARITY
+  // The pump plates follow this flop and never the pin, so that they stay known while holes is
+  // unknown in reset. It loads only with slot low, and no slot starts before it has loaded once
+  // after reset, because plates still at the electron level would pump charge of the signal's
+  // own sign in hole mode.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      hole_mode   <= 1'b0;
+      mode_loaded <= 1'b0;
+    end else if (!slot) begin
+      hole_mode   <= holes;
+      mode_loaded <= 1'b1;
+    end
+
+  assign pump = quanta ^ {7{hole_mode}};
 
   // COMPARATOR SAMPLE
   // Taken on the falling edge, so a marginal decision has half a period to resolve.
@@ -48,9 +68,9 @@ module sequencer #(
   logic                 stop;
   logic                 window_closed;
 
-  assign start       = slot && !active;
-  assign active_next = slot;
-  assign tick_next   = !slot || start ? '0 : (tick == TICK_MAX ? tick : tick + 1'b1);
+  assign active_next = slot && mode_loaded;
+  assign start       = active_next && !active;
+  assign tick_next   = !active_next || start ? '0 : (tick == TICK_MAX ? tick : tick + 1'b1);
 
   // A burst may only start inside the window. A late crossing would change the code after the
   // first CDS sample has been committed to a different residual. After each burst the pump
@@ -68,7 +88,7 @@ module sequencer #(
       active  <= 1'b0;
       tick    <= '0;
       code    <= 3'd0;
-      pump    <= 7'd0;
+      quanta  <= 7'd0;
       ovf     <= 1'b0;
       pumping <= 1'b0;
       resting <= 1'b0;
@@ -76,8 +96,8 @@ module sequencer #(
     end else begin
       active <= active_next;
       tick   <= tick_next;
-      if (!slot || start) begin
-        pump    <= 7'd0;
+      if (!active_next || start) begin
+        quanta  <= 7'd0;
         pumping <= 1'b0;
         resting <= 1'b0;
         done    <= 1'b0;
@@ -91,7 +111,7 @@ module sequencer #(
         resting <= 1'b0;
         if (fire) begin
           code    <= code + 3'd1;
-          pump    <= {pump[5:0], 1'b1};
+          quanta  <= {quanta[5:0], 1'b1};
           pumping <= !last;
           done    <= last;
         end else if (stop) begin
@@ -124,7 +144,7 @@ module sequencer #(
       track  <= active_next && tick_next >= TICK_BITS'(1) && tick_next < TICK_BITS'(TICK_HOLD);
       bypass <= active_next && tick_next < TICK_BITS'(TICK_HOLD)
                 && ((tick_next >= TICK_BITS'(1) && tick_next < TICK_BITS'(TICK_BYPASS_OFF))
-                    || (slot && !start && (stop || last)));
+                    || (active_next && !start && (stop || last)));
     end
 
 endmodule

@@ -5,7 +5,7 @@
 // d_cosim holds every output low until the logic runs, so the phases that must be asserted at
 // the operating point (reset, park, clamp) leave here inverted and the netlist inverts them back.
 module sequencer_cosim (
-  input  wire [3:0]  din,    // comp, slot, rst_n, clk
+  input  wire [4:0]  din,    // holes, comp, slot, rst_n, clk
   output wire [15:0] dout    // ovf, code[2:0], pump[6:0], clamp_n, bypass, track, park_n, reset_n
 );
 
@@ -22,6 +22,7 @@ module sequencer_cosim (
     .rst_n  (din[1]),
     .slot   (din[2]),
     .comp   (din[3]),
+    .holes  (din[4]),
     .reset  (reset),
     .park   (park),
     .track  (dout[2]),
