@@ -14,6 +14,8 @@ module ludex_channel #(
   parameter real PRE_HIGH_V     = 1.05,
   parameter real VBASE_V        = 0.31,    // pre once the preset is released
   parameter real VREF_V         = 0.30,    // vbase reference, where park holds the plate
+  parameter real VBASE_HOLES_V  = 0.84,    // the same two in hole mode
+  parameter real VREF_HOLES_V   = 0.85,
   parameter real LEAK_PA        = 100.0,   // detector leakage
   parameter real LOAD_RATIO     = 0.0,     // closed-loop output resistance over R
 
@@ -35,6 +37,14 @@ module ludex_channel #(
   parameter real VTH5_V = 0.815,
   parameter real VTH6_V = 0.826,
   parameter real VTH7_V = 0.837,
+  parameter real VTH0_HOLES_V = 0.390,     // pre at which comp rises in hole mode, pre falling
+  parameter real VTH1_HOLES_V = 0.379,
+  parameter real VTH2_HOLES_V = 0.368,
+  parameter real VTH3_HOLES_V = 0.357,
+  parameter real VTH4_HOLES_V = 0.346,
+  parameter real VTH5_HOLES_V = 0.335,
+  parameter real VTH6_HOLES_V = 0.324,
+  parameter real VTH7_HOLES_V = 0.313,
   parameter real DISC_DELAY_NS = 20.0,
 
   // SAMPLER
@@ -42,7 +52,9 @@ module ludex_channel #(
   parameter real TAU_BYPASS_NS = 12.0,
   parameter real TAU_PARK_NS   = 10.0,
   parameter real DIVIDER       = 0.5,      // Cc / (Cc + Cg)
-  parameter real S_PEDESTAL_V  = 0.0,      // s just after the clamp opens
+  parameter real VCLAMP_V      = 0.0,      // s while clamped
+  parameter real VCLAMP_HOLES_V = 0.28,
+  parameter real S_PEDESTAL_V  = 0.0,      // move of s as the clamp opens
   parameter real HOLD_SHARE    = 0.0,      // move of held s for a move of out, through the follower's gate
 
   // FOLLOWER
@@ -62,6 +74,7 @@ module ludex_channel #(
   input  logic       clamp,
   input  logic [6:0] pump,
   input  logic [2:0] trim,
+  input  logic       holes,
   output logic       comp,
   output real        pre,
   output real        plate,
@@ -70,7 +83,7 @@ module ludex_channel #(
 );
 
   real quantum [0:6];
-  real threshold [0:7];
+  real threshold [0:1][0:7];               // [holes][trim]
   real charge;                             // signal charge held on Cf, electrons counted positive
   real plate_at_clamp;
   real held_share;                         // charge shared onto s by out since the second sample
@@ -85,8 +98,13 @@ module ludex_channel #(
   initial begin
     quantum[0] = Q0_PC;  quantum[1] = Q1_PC;  quantum[2] = Q2_PC;  quantum[3] = Q3_PC;
     quantum[4] = Q4_PC;  quantum[5] = Q5_PC;  quantum[6] = Q6_PC;
-    threshold[0] = VTH0_V;  threshold[1] = VTH1_V;  threshold[2] = VTH2_V;  threshold[3] = VTH3_V;
-    threshold[4] = VTH4_V;  threshold[5] = VTH5_V;  threshold[6] = VTH6_V;  threshold[7] = VTH7_V;
+    threshold[0][0] = VTH0_V;  threshold[0][1] = VTH1_V;  threshold[0][2] = VTH2_V;
+    threshold[0][3] = VTH3_V;  threshold[0][4] = VTH4_V;  threshold[0][5] = VTH5_V;
+    threshold[0][6] = VTH6_V;  threshold[0][7] = VTH7_V;
+    threshold[1][0] = VTH0_HOLES_V;  threshold[1][1] = VTH1_HOLES_V;
+    threshold[1][2] = VTH2_HOLES_V;  threshold[1][3] = VTH3_HOLES_V;
+    threshold[1][4] = VTH4_HOLES_V;  threshold[1][5] = VTH5_HOLES_V;
+    threshold[1][6] = VTH6_HOLES_V;  threshold[1][7] = VTH7_HOLES_V;
     alpha_pre     = 1.0 - $exp(-STEP_NS / TAU_PRE_NS);
     alpha_park    = 1.0 - $exp(-STEP_NS / TAU_PARK_NS);
     alpha_bypass  = 1.0 - $exp(-STEP_NS / TAU_BYPASS_NS);
@@ -107,10 +125,27 @@ module ludex_channel #(
     comp = 1'b0;
   end
 
-  // Charge from the sensor, in pC.
+  // Charge from the sensor, in pC, positive for either carrier
   task automatic inject(input real charge_pc);
-    charge = charge + charge_pc;
+    charge = charge + polarity() * charge_pc;
   endtask
+
+  // POLARITY
+  function automatic real polarity();
+    return holes ? -1.0 : 1.0;
+  endfunction
+
+  function automatic real baseline();
+    return holes ? VBASE_HOLES_V : VBASE_V;
+  endfunction
+
+  function automatic real park_level();
+    return holes ? VREF_HOLES_V : VREF_V;
+  endfunction
+
+  function automatic real clamp_level();
+    return holes ? VCLAMP_HOLES_V : VCLAMP_V;
+  endfunction
 
   function automatic real approach(input real value, input real target, input real alpha);
     return value + (target - value) * alpha;
@@ -130,7 +165,8 @@ module ludex_channel #(
     real move;
 
     // PUMP
-    // A rising drive takes one quantum off the integrator and a falling one gives it back.
+    // A rising drive takes one electron quantum off the integrator and a falling one gives it
+    // back, so a falling drive is what takes a hole quantum off.
     for (int k = 0; k < 7; k++) begin
       if (pump[k] && !pump_last[k]) charge = charge - quantum[k];
       if (!pump[k] && pump_last[k]) charge = charge + quantum[k];
@@ -142,10 +178,10 @@ module ludex_channel #(
     // the loop's output resistance.
     if (reset) begin
       charge = 0.0;
-      pre = approach(pre, VBASE_V, alpha_pre);
+      pre = approach(pre, baseline(), alpha_pre);
     end else begin
-      charge = charge + LEAK_PA * STEP_NS * 1.0e-9;
-      target = VBASE_V + charge * gain();
+      charge = charge + polarity() * LEAK_PA * STEP_NS * 1.0e-9;
+      target = baseline() + charge * gain();
       if (track && !bypass && !park) target = (target + LOAD_RATIO * plate) / (1.0 + LOAD_RATIO);
       move = approach(pre, target, alpha_pre) - pre;
       move = limit(move, -SLEW_DOWN_V_US * STEP_NS * 1.0e-3, SLEW_UP_V_US * STEP_NS * 1.0e-3);
@@ -153,11 +189,11 @@ module ludex_channel #(
     end
 
     // DISCRIMINATOR
-    above = pre > threshold[trim];
+    above = holes ? pre < threshold[1][trim] : pre > threshold[0][trim];
 
     // SAMPLER
     if (park)
-      plate = approach(plate, VREF_V, alpha_park);
+      plate = approach(plate, park_level(), alpha_park);
     else if (bypass)
       plate = approach(plate, pre, alpha_bypass);
     else if (track)
@@ -168,10 +204,10 @@ module ludex_channel #(
     if (clamp) begin
       plate_at_clamp = plate;
       held_share = 0.0;
-      s = 0.0;
+      s = clamp_level();
     end else begin
       if (!track) held_share = held_share + HOLD_SHARE * (out - out_last);
-      s = S_PEDESTAL_V + DIVIDER * (plate - plate_at_clamp) + held_share;
+      s = clamp_level() + S_PEDESTAL_V + DIVIDER * (plate - plate_at_clamp) + held_share;
     end
 
     // FOLLOWER

@@ -16,17 +16,18 @@ module ludex_run;
   logic       rst_n = 1'b0;
   logic       slot = 1'b0;
   logic [2:0] trim = 3'd4;
+  logic       holes = 1'b0;
   logic       reset, park, track, bypass, clamp, comp, ovf;
   logic [6:0] pump;
   logic [2:0] code;
   real        pre, plate, s, out;
 
   sequencer u_sequencer (
-    .clk, .rst_n, .slot, .comp, .reset, .park, .track, .bypass, .clamp, .pump, .code, .ovf
+    .clk, .rst_n, .slot, .comp, .holes, .reset, .park, .track, .bypass, .clamp, .pump, .code, .ovf
   );
 
   ludex_channel u_channel (
-    .reset, .park, .track, .bypass, .clamp, .pump, .trim, .comp, .pre, .plate, .s, .out
+    .reset, .park, .track, .bypass, .clamp, .pump, .trim, .holes, .comp, .pre, .plate, .s, .out
   );
 
 `ifdef LUDEX_PARAMS
@@ -61,11 +62,14 @@ module ludex_run;
 
     if (!$value$plusargs("charges=%s", path)) $fatal(1, "no +charges=FILE");
     if ($value$plusargs("trim=%d", index)) trim = index[2:0];
+    if ($value$plusargs("holes=%d", index)) holes = index[0];
 
     // A mismatch sample of the trim record moves every threshold by one offset.
     if ($value$plusargs("threshold_offset_mv=%f", offset)) begin
       #1;
-      for (int k = 0; k < 8; k++) u_channel.threshold[k] = u_channel.threshold[k] + offset * 1.0e-3;
+      for (int polarity = 0; polarity < 2; polarity++)
+        for (int k = 0; k < 8; k++)
+          u_channel.threshold[polarity][k] = u_channel.threshold[polarity][k] + offset * 1.0e-3;
     end
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
