@@ -11,6 +11,7 @@ module reset_tb;
   logic       rst_n;
   logic       slot;
   logic       comp;
+  logic       holes;
   logic       reset, park, track, bypass, clamp, ovf;
   logic [6:0] pump;
   logic [2:0] code;
@@ -20,9 +21,10 @@ module reset_tb;
   bit random_inputs = 1'b1;
   bit random_clock = 1'b1;
   int seed = SEED;
+  logic [2:0] levels = 3'bx01;             // holes through each reset
 
   sequencer u_sequencer (
-    .clk, .rst_n, .slot, .comp, .reset, .park, .track, .bypass, .clamp, .pump, .code, .ovf
+    .clk, .rst_n, .slot, .comp, .holes, .reset, .park, .track, .bypass, .clamp, .pump, .code, .ovf
   );
 
   function automatic logic any_level();
@@ -57,25 +59,37 @@ module reset_tb;
     end
   end
 
+  // The polarity flop must stay cleared whatever holes is in reset. After the release holes
+  // takes a logic level, as it must before the first slot.
   initial begin
     #10 rst_n = 1'b0;
 
-    // In reset
-    #40 sample("rst_n asserted, other inputs unknown");
-    repeat (20) #(PERIOD_NS) sample("in reset, inputs toggling");
+    foreach (levels[i]) begin
+      holes = levels[i];
 
-    // Clean clock and slot low, comp still toggling
-    random_clock = 1'b0;
-    random_inputs = 1'b0;
-    slot = 1'b0;
-    clk = 1'b0;
-    fork
-      forever #(PERIOD_NS / 2.0) clk = !clk;
-      forever #25 comp = any_level();
-    join_none
-    repeat (3) #(PERIOD_NS) sample("in reset, clock running, slot low");
-    #30 rst_n = 1'b1;
-    repeat (5) #(PERIOD_NS) sample("after release, slot low");
+      // In reset
+      random_clock = 1'b1;
+      random_inputs = 1'b1;
+      rst_n = 1'b0;
+      #40 sample($sformatf("rst_n asserted, holes %b, other inputs unknown", holes));
+      repeat (20) #(PERIOD_NS) sample($sformatf("in reset, holes %b, inputs toggling", holes));
+
+      // Clean clock and slot low, comp still toggling
+      random_clock = 1'b0;
+      random_inputs = 1'b0;
+      slot = 1'b0;
+      clk = 1'b0;
+      fork : clean
+        forever #(PERIOD_NS / 2.0) clk = !clk;
+        forever #25 comp = any_level();
+      join_none
+      repeat (3)
+        #(PERIOD_NS) sample($sformatf("in reset, holes %b, clock running, slot low", holes));
+      if ($isunknown(holes)) holes = 1'b1;
+      #30 rst_n = 1'b1;
+      repeat (5) #(PERIOD_NS) sample($sformatf("after release, holes %b, slot low", holes));
+      disable clean;
+    end
 
     $display("samples: %0d", samples);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -12,7 +12,7 @@ module sequencer_tb;
   localparam real SLOT_LOW_NS   = 2000.0;  // shortest reset allowed
   localparam real CHECK_NS      = 20.0;    // outputs are checked this long after each rising edge
   localparam real LATE_PHASE    = 0.3;     // 60 ns into the clock period, in ticks
-  localparam real TIMEOUT_NS    = 1.0e6;
+  localparam real TIMEOUT_NS    = 2.0e6;
 
   localparam int TICK_BYPASS_OFF = 4;
   localparam int TICK_SAMPLE     = 8;
@@ -29,20 +29,24 @@ module sequencer_tb;
   logic       rst_n;
   logic       slot = 1'b0;
   logic [2:0] trim = 3'd4;
+  logic       holes = 1'b0;
   logic       reset, park, track, bypass, clamp, comp, ovf;
   logic [6:0] pump;
   logic [2:0] code;
   real        pre, plate, s, out;
 
   sequencer u_sequencer (
-    .clk, .rst_n, .slot, .comp, .reset, .park, .track, .bypass, .clamp, .pump, .code, .ovf
+    .clk, .rst_n, .slot, .comp, .holes, .reset, .park, .track, .bypass, .clamp, .pump, .code, .ovf
   );
 
   ludex_channel u_channel (
-    .reset, .park, .track, .bypass, .clamp, .pump, .trim, .comp, .pre, .plate, .s, .out
+    .reset, .park, .track, .bypass, .clamp, .pump, .trim, .holes, .comp, .pre, .plate, .s, .out
   );
 
-  always #(PERIOD_NS / 2.0) clk = !clk;
+  // The clock keeps its phase while stopped, so a case may only stop and restart it while low.
+  bit clock_run = 1'b1;
+
+  always #(PERIOD_NS / 2.0) if (clock_run) clk = !clk;
 
   // CHECK COUNTS
   int    checks;
@@ -50,6 +54,7 @@ module sequencer_tb;
   int    case_checks;
   int    case_failures;
   string case_name = "power-up";
+  string pass_name = "";                   // polarity of the cases that run in both
   int    tick = -1;                        // slot tick as the bench counts it, -1 outside a slot
 
   task automatic check(input bit ok, input string what);
@@ -63,7 +68,8 @@ module sequencer_tb;
   endtask
 
   task automatic case_begin(input string name);
-    case_name = name;
+    if (pass_name == "") case_name = name;
+    else case_name = $sformatf("%s, %s", name, pass_name);
     case_checks = 0;
     case_failures = 0;
   endtask
@@ -106,20 +112,28 @@ module sequencer_tb;
   bit         stopped;                     // the last edge ended a burst
   logic [2:0] code_held;
   logic       ovf_held;
+  bit         mode_loaded;                 // the polarity flop has loaded since reset
+  logic       mode_want;                   // polarity it holds
+  logic [6:0] idle;                        // pump with no quantum sent
+
+  assign idle = {7{mode_want}};
 
   always @(posedge clk) begin : monitor
     logic slot_seen;
     logic rst_n_seen;
     logic comp_seen;
+    logic holes_seen;
     int   count;
     int   step;
     bit   open;
     bit   bypass_want;
     logic [4:0] phases_want;
+    string state;
 
     slot_seen = slot;
     rst_n_seen = rst_n;
     comp_seen = comp_fall;
+    holes_seen = holes;
     #(CHECK_NS);
 
     if (rst_n_seen !== 1'b1) begin
@@ -130,14 +144,22 @@ module sequencer_tb;
       stopped = 0;
       code_held = 3'd0;
       ovf_held = 1'b0;
+      mode_loaded = 0;
+      mode_want = 1'b0;
 
-    end else if (slot_seen !== 1'b1) begin
+    // No slot may start before the polarity flop has loaded on an edge with slot low
+    end else if (slot_seen !== 1'b1 || !mode_loaded) begin
+      if (slot_seen !== 1'b1) begin
+        mode_loaded = 1;
+        mode_want = holes_seen;
+      end
       tick = -1;
+      state = slot_seen === 1'b1 ? "slot before the polarity loaded" : "slot low";
       check({reset, park, track, bypass, clamp} === 5'b11001,
-            $sformatf("slot low: reset/park/track/bypass/clamp %s, expected 11001", phases()));
-      check(pump === 7'd0, $sformatf("slot low: pump %b, expected cleared", pump));
+            $sformatf("%s: reset/park/track/bypass/clamp %s, expected 11001", state, phases()));
+      check(pump === idle, $sformatf("%s: pump %b, expected %b", state, pump, idle));
       check(code === code_held && ovf === ovf_held,
-            $sformatf("slot low: code %b ovf %b, expected held at %b %b", code, ovf, code_held,
+            $sformatf("%s: code %b ovf %b, expected held at %b %b", state, code, ovf, code_held,
                       ovf_held));
       quanta = 0;
       added = 0;
@@ -145,8 +167,9 @@ module sequencer_tb;
 
     end else begin
       tick = tick < 0 ? 0 : tick + 1;
-      count = ones(pump);
-      check(pump === thermometer(count), $sformatf("pump %b is not a thermometer code", pump));
+      count = ones(pump ^ idle);
+      check(pump === (thermometer(count) ^ idle),
+            $sformatf("pump %b is not a thermometer code from %b", pump, idle));
 
       // Pump steps
       step = tick == 0 ? 0 : count - quanta;
@@ -154,7 +177,7 @@ module sequencer_tb;
       // on the bypass edge right after a burst.
       open = quanta < 7 && (added || (tick >= TICK_FIRST && tick <= TICK_LAST_FIRE && !stopped));
       if (tick == 0)
-        check(count == 0, $sformatf("pump %b at the start of the slot, expected cleared", pump));
+        check(count == 0, $sformatf("pump %b at the start of the slot, expected %b", pump, idle));
       else if (step == 1) begin
         check(open, $sformatf("quantum %0d sent outside the allowed window", count));
         check(comp_seen === 1'b1, $sformatf("quantum %0d sent with comp low at the falling edge",
@@ -206,17 +229,21 @@ module sequencer_tb;
     stopped = 0;
     code_held = 3'd0;
     ovf_held = 1'b0;
+    mode_loaded = 0;
+    mode_want = 1'b0;
   end
 
   // EXPECTED RESULT
   // From the charge alone: the loop takes quanta off while the charge left on Cf is above the
   // firing charge of the trim code, at most seven, and ovf is set when the charge left is still
-  // above it at the second sample. Leakage is counted up to that sample.
+  // above it at the second sample. Leakage is counted up to that sample, and both the charge and
+  // the leakage have the sign of the carriers that holes selects.
   real firing_pc;
 
   task automatic predict(input real charge_pc, output int code_want, output bit ovf_want,
                          output real left_pc);
-    firing_pc = (u_channel.threshold[trim] - u_channel.VBASE_V) / u_channel.gain();
+    firing_pc = u_channel.polarity() * (u_channel.threshold[holes][trim] - u_channel.baseline())
+                / u_channel.gain();
     left_pc = charge_pc + u_channel.LEAK_PA * 1.0e-9 * PERIOD_NS * (TICK_HOLD - 0.5);
     code_want = 0;
     while (code_want < 7 && left_pc > firing_pc) begin
@@ -290,8 +317,8 @@ module sequencer_tb;
     wait_until(tick_time(TICK_READ) + 2 * CHECK_NS);
     check(code === 3'(code_want), $sformatf("code %b at the read, expected %0d", code, code_want));
     check(ovf === ovf_want, $sformatf("ovf %b at the read, expected %0d", ovf, ovf_want));
-    check(pump === thermometer(code_want),
-          $sformatf("pump %b at the read, expected %0d quanta", pump, code_want));
+    check(pump === (thermometer(code_want) ^ idle),
+          $sformatf("pump %b at the read, expected %0d quanta from %b", pump, code_want, idle));
     held_known = 1;
     held_code = code_want;
     held_ovf = ovf_want;
@@ -335,16 +362,22 @@ module sequencer_tb;
     $display("case %s: %0d checks, %0d failed", case_name, case_checks, case_failures);
   endtask
 
-  // CASES
-  initial begin : cases
+  // Polarity set with slot low, which then stays low for another reset time
+  task automatic set_polarity(input logic value);
+    wait_until(next_rise);
+    holes = value;
+    next_rise += SLOT_LOW_NS;
+  endtask
+
+  // CASES OF EITHER POLARITY
+  task automatic polarity_cases();
     int  code_want;
     bit  ovf_want;
     real left_pc;
     real charges [$];
     real durations [$];
 
-    #50 rst_n = 1'b0;
-    #101 rst_n = 1'b1;
+    pass_name = holes ? "holes" : "electrons";
 
     // One charge in each range, at the edge of tick 9 and 60 ns later
     case_begin("ranges");
@@ -451,6 +484,72 @@ module sequencer_tb;
     held_ovf = 0;
     charge_slot(LOW_PC + 4 * QUANTUM_PC, TICK_FIRST);
     charge_slot(5.0, TICK_FIRST);
+    case_end();
+    pass_name = "";
+  endtask
+
+  initial begin : cases
+    int  code_want;
+    bit  ovf_want;
+    real left_pc;
+    real charges [$];
+
+    #50 rst_n = 1'b0;
+    #101 rst_n = 1'b1;
+
+    polarity_cases();
+    set_polarity(1'b1);
+    polarity_cases();
+
+    // The clock stops in reset, and rst_n and then slot rise before its first edge, so the
+    // polarity flop has not loaded. That slot must not start, even with a charge above threshold
+    // in it, and the slot after it must code right.
+    case_begin("slot_before_first_edge");
+    wait_until(next_rise + 60.0);
+    clock_run = 1'b0;
+    wait_until(next_rise + 200.0);
+    rst_n = 1'b0;
+    wait_until(next_rise + 1200.0);
+    rst_n = 1'b1;
+    wait_until(next_rise + 1400.0);
+    open_slot();
+    wait_until(rise + 60.0);
+    clock_run = 1'b1;
+    inject_at(TICK_FIRST, 0.6);
+    wait_until(tick_time(TICK_READ) + 2 * CHECK_NS);
+    check({reset, park, track, bypass, clamp} === 5'b11001 && pump === 7'd0 && code === 3'd0
+          && ovf === 1'b0,
+          $sformatf("slot that must not start: reset/park/track/bypass/clamp %s pump %b code %b ovf %b at the read",
+                    phases(), pump, code, ovf));
+    close_slot(SLOT_HIGH_NS);
+    held_known = 1;
+    held_code = 0;
+    held_ovf = 0;
+    charge_slot(0.6, TICK_FIRST);
+    charge_slot(LOW_PC + 4 * QUANTUM_PC, TICK_FIRST + LATE_PHASE);
+    case_end();
+
+    // Polarity changed as a slot falls, just before the next one rises, and late in a slot, where
+    // it must wait for the slot to fall
+    case_begin("polarity_change");
+    charges = '{LOW_PC + 2 * QUANTUM_PC, 1.5825, 3.6, 0.0, LOW_PC + 6 * QUANTUM_PC, LOW_PC};
+    foreach (charges[i]) begin
+      if (i == 0)
+        set_polarity(!holes);
+      else begin
+        if (i % 2 == 0) wait_until(next_rise - 120.0);
+        holes = !holes;
+      end
+      charge_slot(charges[i], TICK_FIRST + (i % 2) * LATE_PHASE);
+    end
+    predict(LOW_PC + 3 * QUANTUM_PC, code_want, ovf_want, left_pc);
+    open_slot();
+    inject_at(TICK_FIRST, LOW_PC + 3 * QUANTUM_PC);
+    wait_until(tick_time(TICK_HOLD + 0.5));
+    holes = !holes;
+    read_result(code_want, ovf_want);
+    close_slot(SLOT_HIGH_NS);
+    charge_slot(LOW_PC + 3 * QUANTUM_PC, TICK_FIRST);
     case_end();
 
     $display("checks made: %0d", checks);
