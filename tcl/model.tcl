@@ -11,13 +11,14 @@ proc ::ludex::model::compile {root dir params} {
 }
 
 # One slot for each charge (pC), injected at tick 9. Returns charge, code, ovf and out a slot.
-proc ::ludex::model::slots {binary dir name charges} {
+# Extra plusargs (+holes=1) go to the run.
+proc ::ludex::model::slots {binary dir name charges {extra {}}} {
     set lines {}
     foreach charge $charges {
         lappend lines "$charge 0 0 0"
     }
     set slots {}
-    foreach slot [run $binary $dir $name $lines] {
+    foreach slot [run $binary $dir $name $lines $extra] {
         lappend slots [lrange $slot 0 3]
     }
     return $slots

@@ -6,15 +6,19 @@ source [file join $root tcl spice.tcl]
 source [file join $root tcl model.tcl]
 
 namespace eval ::ludex::model_bench {
+    variable holes [::ludex::spice::polarity $argv]
+    variable sign [expr {$holes ? -1 : 1}]  ;# direction in which a charge moves pre
+    variable crossing [expr {$holes ? "fall" : "rise"}]
     variable quantum_nominal 0.4375
     variable gain_charge 0.42               ;# pC, near the top of the first range
     variable channel_charges {0 1.60 3.30 0.40}
-    # The last charge arrives at tick 23.5, so out is still rising into the read.
+    # The last charge arrives at tick 23.5, so out is still moving into the read.
     variable channel_delays_ns {0 0 0 2900}
-    variable board_vbase 0.30
+    variable board_vbase [expr {$holes ? 0.85 : 0.30}]
+    variable board_vthr [expr {$holes ? 0.36 : 0.79}]
+    variable board_vclamp [expr {$holes ? 0.28 : 0.0}]
     variable board_leakage_pa 100.0
     variable tick 200e-9
-    variable holes 0                        ;# polarity of the run, 1 for holes
 }
 
 proc ::ludex::model_bench::head {title} {
@@ -58,6 +62,31 @@ Vtrim2_src trim2_board 0 {trim_code2*vdd}
 Rtrim2 trim2_board trim2 1k}]
 }
 
+# POLARITY
+# The model keeps its own baseline, references and thresholds for holes.
+proc ::ludex::model_bench::level_name {name} {
+    variable holes
+    return [expr {$holes ? [regsub {_V$} $name _HOLES_V] : $name}]
+}
+
+# Pump drive levels as deck expressions, idle and stepped: the plates idle at vpl for
+# electrons and at vph for holes.
+proc ::ludex::model_bench::pump_levels {} {
+    variable holes
+    set high "{vdd}"
+    return [expr {$holes ? [list $high 0] : [list 0 $high]}]
+}
+
+proc ::ludex::model_bench::idle_pumps {first} {
+    variable holes
+    set text [expr {$holes ? "Vpump_idle pump_idle 0 {vdd}\n" : ""}]
+    set node [expr {$holes ? "pump_idle" : 0}]
+    for {set k $first} {$k < 7} {incr k} {
+        append text "Rpump$k pump$k $node 200\n"
+    }
+    return [string trimright $text \n]
+}
+
 proc ::ludex::model_bench::simulate {name text names} {
     global env
     set output [::ludex::spice::run $env(SIGNOFF_DIR) $name $text]
@@ -66,7 +95,11 @@ proc ::ludex::model_bench::simulate {name text names} {
 
 # QUANTA
 # Each quantum into a held node, integrated by the simulator on 1 pF so that v(charge) reads pC.
+# A hole quantum steps its plate down and reads negative, so its sign is turned.
 proc ::ludex::model_bench::quanta {} {
+    variable sign
+    variable board_vbase
+    lassign [pump_levels] idle stepped
     set text "[head {model: quanta}]
 .param trim_code0=0 trim_code1=0 trim_code2=1
 xcore in pre vthr trim0 trim1 trim2 holes comp p0 p1 p2 p3 p4 p5 p6 vph vpl bn_disc vdd 0 core
@@ -76,13 +109,13 @@ vsense in hold 0
 fcharge 0 charge vsense 1
 ccharge charge 0 1p
 rcharge charge 0 1e12
-Vpre_src pre_board 0 0.30
+Vpre_src pre_board 0 $board_vbase
 Rpre pre_board pre 50
 [board]
 "
     for {set k 0} {$k < 7} {incr k} {
-        set rise [expr {100e-9 + $k * 200e-9}]
-        append text "vp$k p${k}_source 0 pulse(0 {vdd} $rise 1n 1n 2u 10u)\nrp$k p${k}_source p$k 100\n"
+        set step [expr {100e-9 + $k * 200e-9}]
+        append text "vp$k p${k}_source 0 pulse($idle $stepped $step 1n 1n 2u 10u)\nrp$k p${k}_source p$k 100\n"
     }
     append text ".options method=trap reltol=1e-4\n.control\nsave v(charge)\ntran 1n 1500n\n"
     set names {}
@@ -97,21 +130,23 @@ Rpre pre_board pre 50
     set results [simulate quanta $text $names]
     set values {}
     foreach name $names {
-        lappend values [dict get $results $name]
+        lappend values [expr {$sign * [dict get $results $name]}]
     }
     return $values
 }
 
 # DISCRIMINATOR
-# The core with in held and pre driven: a step from the baseline to top at 100 ns, or a DC sweep.
-proc ::ludex::model_bench::discriminator_deck {title top control} {
+# The core with in held and pre driven: a step from the baseline to target at 100 ns, or a DC
+# sweep.
+proc ::ludex::model_bench::discriminator_deck {title target control} {
+    variable board_vbase
     return "[head "model: $title"]
 .param trim_code0=0 trim_code1=0 trim_code2=1
 xcore in pre vthr trim0 trim1 trim2 holes comp p0 p0 p0 p0 p0 p0 p0 vph vpl bn_disc vdd 0 core
 ccomp comp 0 10f
 vhold in 0 0.55
 Rp0 p0 0 200
-vpre pre_board 0 pulse(0.30 $top 100n 20n 20n 1u 2u)
+vpre pre_board 0 pulse($board_vbase $target 100n 20n 20n 1u 2u)
 Rpre pre_board pre 50
 [board]
 .control
@@ -121,28 +156,37 @@ $control
 "
 }
 
-# The threshold on pre at each trim code comes from a rising DC sweep, so that any hysteresis
-# is taken on the side that fires. The delay is for a crossing as fast as a charge arrives.
+# The threshold on pre at each trim code comes from a DC sweep in the signal's direction, so
+# that any hysteresis is taken on the side that fires. The delay is for a crossing as fast as a
+# charge arrives.
 proc ::ludex::model_bench::discriminator {} {
     global env
+    variable sign
+    variable crossing
+    variable board_vbase
+    variable board_vthr
     set half [expr {0.5 * $env(SIGNOFF_VDD)}]
+    set from [format %.2f [expr {$board_vthr - $sign * 0.14}]]
+    set to [format %.2f [expr {$board_vthr + $sign * 0.16}]]
+    set step [expr {$sign > 0 ? "0.5m" : "-0.5m"}]
     set names {}
     set control "let code = 0\nwhile code lt 8\n"
     append control "  let bit0 = code % 2\n  let bit1 = floor(code / 2) % 2\n  let bit2 = floor(code / 4)\n"
     append control "  alterparam trim_code0 = \$&bit0\n  alterparam trim_code1 = \$&bit1\n"
-    append control "  alterparam trim_code2 = \$&bit2\n  reset\n  dc vpre 0.65 0.95 0.5m\n  unlet vth\n"
+    append control "  alterparam trim_code2 = \$&bit2\n  reset\n  dc vpre $from $to $step\n  unlet vth\n"
     append control "  meas dc vth when v(comp)=$half rise=1\n  echo \"result vth\$&code \$&vth\"\n"
     append control "  let code = code + 1\nend"
     for {set k 0} {$k < 8} {incr k} {
         lappend names vth$k
     }
-    set results [simulate discriminator [discriminator_deck {discriminator} 0.9 $control] $names]
+    set far [format %.2f [expr {$board_vbase + $sign * 0.6}]]
+    set results [simulate discriminator [discriminator_deck {discriminator} $far $control] $names]
 
     set threshold [dict get $results vth4]
-    set control "tran 0.2n 400n\nmeas tran tpre when v(pre)=$threshold rise=1\n"
+    set control "tran 0.2n 400n\nmeas tran tpre when v(pre)=$threshold $crossing=1\n"
     append control "meas tran tcomp when v(comp)=$half rise=1\nlet delay = tcomp - tpre\n"
     append control "echo \"result delay \$&delay\""
-    set deck [discriminator_deck {discriminator delay} [expr {$threshold + 0.1}] $control]
+    set deck [discriminator_deck {discriminator delay} [expr {$threshold + $sign * 0.1}] $control]
     dict set results delay [dict get [simulate discriminator_delay $deck {delay}] delay]
     return $results
 }
@@ -150,12 +194,19 @@ proc ::ludex::model_bench::discriminator {} {
 # FRONT END
 # The whole analog channel with its switches driven from the bench, as in a slot: preset off
 # at 1 us, track at 1.2 us, clamp off at 2.2 us. A small charge gives the gain and the
-# settling, a large one the rising slew and the top of pre, and two quanta the falling slew.
+# settling, a large one the slew in the signal's direction and the rail that pre reaches, and
+# two quanta the slew back.
 proc ::ludex::model_bench::front_end {} {
+    variable holes
+    variable crossing
+    lassign [pump_levels] idle stepped
+    # pre rises with an electron charge and with a hole quantum
+    set windows [expr {$holes ? {9u 9.5u 5u 5.5u} : {5u 5.5u 9u 9.5u}}]
+    lassign $windows up_from up_to down_from down_to
     set text "[head {model: front end}]
 .include [file join $::root spice channel.spice]
 .include [file join $::root benches board.spice]
-.param trim_code0=0 trim_code1=0 trim_code2=1
+.param trim_code0=0 trim_code1=0 trim_code2=1 holes=$holes
 xdut in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes comp
 + reset park track bypass clamp 0 pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
 Vreset_src reset_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
@@ -167,21 +218,17 @@ Rtrack track_drive track 200
 Vclamp_src clamp_drive 0 pwl(0 {vdd} 2.2u {vdd} 2.201u 0)
 Rclamp clamp_drive clamp 200
 Rbypass bypass 0 200
-Vpump0_src pump0_drive 0 pwl(0 0 8u 0 8.001u {vdd})
+Vpump0_src pump0_drive 0 pwl(0 $idle 8u $idle 8.001u $stepped)
 Rpump0 pump0_drive pump0 200
-Vpump1_src pump1_drive 0 pwl(0 0 9u 0 9.001u {vdd})
+Vpump1_src pump1_drive 0 pwl(0 $idle 9u $idle 9.001u $stepped)
 Rpump1 pump1_drive pump1 200
-Rpump2 pump2 0 200
-Rpump3 pump3 0 200
-Rpump4 pump4 0 200
-Rpump5 pump5 0 200
-Rpump6 pump6 0 200
+[idle_pumps 2]
 Vcal_src cal_board 0 0
 Rcal cal_board cal 50
 Ccomp comp 0 5f
 .param tq=15n
-Iq1 det 0 pulse(0 {0.2p/tq} 3u 5n 5n 10n 1)
-Iq2 det 0 pulse(0 {1.0p/tq} 5u 5n 5n 10n 1)
+Iq1 det 0 pulse(0 {charge_sign*0.2p/tq} 3u 5n 5n 10n 1)
+Iq2 det 0 pulse(0 {charge_sign*1.0p/tq} 5u 5n 5n 10n 1)
 .options reltol=1e-4
 .control
 save v(pre) v(in) v(xdut.xsampler.plate)
@@ -191,12 +238,12 @@ meas tran in0 avg v(in) from=2.8u to=2.98u
 meas tran pre1 avg v(pre) from=4.6u to=4.98u
 meas tran in1 avg v(in) from=4.6u to=4.98u
 let half = pre0 + 0.632 * (pre1 - pre0)
-meas tran t63 when v(pre)=\$&half rise=1 from=3u
+meas tran t63 when v(pre)=\$&half $crossing=1 from=3u
 let tau = t63 - 3.010u
 let dpre = deriv(v(pre))
-meas tran slew_up max dpre from=5u to=5.5u
-meas tran pre_high avg v(pre) from=7.5u to=7.98u
-meas tran slew_down min dpre from=9u to=9.5u
+meas tran slew_up max dpre from=$up_from to=$up_to
+meas tran pre_rail avg v(pre) from=7.5u to=7.98u
+meas tran slew_down min dpre from=$down_from to=$down_to
 meas tran pre_end avg v(pre) from=9.8u to=10u
 meas tran pre_early find v(pre) at=3.06u
 meas tran plate_early find v(xdut.xsampler.plate) at=3.06u
@@ -207,27 +254,31 @@ echo \"result in1 \$&in1\"
 echo \"result tau \$&tau\"
 echo \"result slew_up \$&slew_up\"
 echo \"result slew_down \$&slew_down\"
-echo \"result pre_high \$&pre_high\"
+echo \"result pre_rail \$&pre_rail\"
 echo \"result pre_end \$&pre_end\"
 echo \"result pre_early \$&pre_early\"
 echo \"result plate_early \$&plate_early\"
 .endc
 .end
 "
-    return [simulate front_end $text {pre0 in0 pre1 in1 tau slew_up slew_down pre_high pre_end
+    return [simulate front_end $text {pre0 in0 pre1 in1 tau slew_up slew_down pre_rail pre_end
         pre_early plate_early}]
 }
 
 # INPUT CAPACITANCE
 # With no charge entering in, KCL at in gives v(in) / v(pre) = Cf / (Cf + Cin) whatever the
 # amplifier does, so a test current into pre gives the ratio of Cin to Cf. The integrating
-# state is held at vbase + 0.2 V through a noiseless 1 GOhm path, which carries under 0.1 %
-# of the current at 1 MHz.
+# state is held 0.2 V from vbase into the signal range through a noiseless 1 GOhm path, which
+# carries under 0.1 % of the current at 1 MHz.
 proc ::ludex::model_bench::input_capacitance {} {
+    variable holes
+    variable sign
+    variable board_vbase
+    set target [format %.2f [expr {$board_vbase + $sign * 0.2}]]
     set text "[head {model: input capacitance}]
 .include [file join $::root spice channel.spice]
 .include [file join $::root benches board.spice]
-.param trim_code0=0 trim_code1=0 trim_code2=1
+.param trim_code0=0 trim_code1=0 trim_code2=1 holes=$holes
 xdut in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes comp
 + reset park track bypass clamp 0 pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
 Rreset reset 0 200
@@ -237,13 +288,7 @@ Rtrack track_drive track 200
 Rbypass bypass 0 200
 Vclamp_src clamp_drive 0 {vdd}
 Rclamp clamp_drive clamp 200
-Rpump0 pump0 0 200
-Rpump1 pump1 0 200
-Rpump2 pump2 0 200
-Rpump3 pump3 0 200
-Rpump4 pump4 0 200
-Rpump5 pump5 0 200
-Rpump6 pump6 0 200
+[idle_pumps 0]
 Vcal_src cal_board 0 0
 Rcal cal_board cal 50
 Ccomp comp 0 5f
@@ -251,7 +296,7 @@ Rdc pre in 1G noisy=0
 ipos in 0 0
 itest 0 pre dc 0 ac 1
 .control
-let target = 0.5
+let target = $target
 op
 let correction = (target - v(pre)) / 1e9
 alter ipos dc = @ipos\[dc\] + correction
@@ -269,8 +314,8 @@ echo \"result ratio \$&ratio\"
 "
     set results [simulate input_capacitance $text {pre_op ratio}]
     set pre [dict get $results pre_op]
-    if {abs($pre - 0.5) > 0.02} {
-        error "input capacitance: pre held at $pre V, not 0.5 V"
+    if {abs($pre - $target) > 0.02} {
+        error "input capacitance: pre held at $pre V, not $target V"
     }
     return [expr {[dict get $results ratio] - 1.0}]
 }
@@ -278,16 +323,25 @@ echo \"result ratio \$&ratio\"
 # SAMPLER
 # Driven from an ideal pre through the bench source, with the follower as its load. A step
 # while bypass is on gives the bypass time, one after the clamp opens the divider and the RC.
-# A last step with track opened 500 ns later, while out is still rising, gives the share of
-# out's move that reaches the held s.
+# A last step with track opened 500 ns later, while out is still moving, gives the share of
+# out's move that reaches the held s. Pre rests 10 mV from vbase and steps into the signal
+# range.
 proc ::ludex::model_bench::sampler {} {
+    variable sign
+    variable crossing
+    variable board_vbase
+    set levels {}
+    foreach offset {0.01 0.11 0.31 0.51} {
+        lappend levels [format %.2f [expr {$board_vbase + $sign * $offset}]]
+    }
+    lassign $levels rest bypassed first second
     set text "[head {model: sampler}]
 .param trim_code0=0 trim_code1=0 trim_code2=1
 xsampler pre s vbase vclamp track park bypass clamp vdd 0 sampler
 xfollower s out bp_fol 0 vdd 0 follower
 Cadc out 0 10p
 [board]
-Vpre_src pre_drive 0 pwl(0 0.31 1.5u 0.31 1.501u 0.41 3u 0.41 3.001u 0.61 7.5u 0.61 7.501u 0.81)
+Vpre_src pre_drive 0 pwl(0 $rest 1.5u $rest 1.501u $bypassed 3u $bypassed 3.001u $first 7.5u $first 7.501u $second)
 Rpre pre_drive pre 50
 Vpark_src park_drive 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
 Rpark park_drive park 200
@@ -304,12 +358,12 @@ tran 1n 10u
 meas tran plate0 avg v(xsampler.plate) from=1.4u to=1.49u
 meas tran plate1 avg v(xsampler.plate) from=1.7u to=1.79u
 let mark = plate0 + 0.632 * (plate1 - plate0)
-meas tran t63b when v(xsampler.plate)=\$&mark rise=1 from=1.5u
+meas tran t63b when v(xsampler.plate)=\$&mark $crossing=1 from=1.5u
 let tau_bypass = t63b - 1.5005u
 meas tran s0 avg v(s) from=2.6u to=2.98u
 meas tran s1 avg v(s) from=5.6u to=5.98u
 let mark = s0 + 0.632 * (s1 - s0)
-meas tran t63 when v(s)=\$&mark rise=1 from=3u
+meas tran t63 when v(s)=\$&mark $crossing=1 from=3u
 let tau_rc = t63 - 3.0005u
 meas tran s_hold avg v(s) from=6.5u to=7u
 meas tran s_held find v(s) at=8.05u
@@ -334,13 +388,31 @@ echo \"result s_hold \$&s_hold\"
 # large one for the rising slew into the output capacitor and the ADC. The slew comes from the
 # time between 50 % and 90 % of the large step, because the edge itself reaches out through the
 # follower's gate capacitance much faster than the source current can charge the load.
+# The three points span s for either carrier, from 0 V up for electrons and from 0.28 V down
+# for holes.
 proc ::ludex::model_bench::follower {} {
+    variable holes
+    variable crossing
+
+    # s rests at its clamp level and takes the small step into the signal range. For holes it
+    # then falls to 0 V, so that the large step rises over the range as a pump step does.
+    if {$holes} {
+        set wave {0 0.28 1u 0.28 1.001u 0.26 5u 0.26 5.001u 0 8u 0 8.001u 0.28}
+        set jump 8
+    } else {
+        set wave {0 0 1u 0 1.001u 0.02 5u 0.02 5.001u 0.3}
+        set jump 5
+    }
+    set base_from [expr {$jump - 0.4}]
+    set base_to [expr {$jump - 0.01}]
+    set top_from [expr {$jump + 4.6}]
+    set top_to [expr {$jump + 4.99}]
     set text "[head {model: follower}]
 .param trim_code0=0 trim_code1=0 trim_code2=1
 xfollower s out bp_fol 0 vdd 0 follower
 Cadc out 0 10p
 [board]
-Vs_src s_drive 0 dc 0 pwl(0 0 1u 0 1.001u 0.02 5u 0.02 5.001u 0.3)
+Vs_src s_drive 0 dc 0 pwl($wave)
 Rs s_drive s 50
 .control
 save v(out)
@@ -351,21 +423,22 @@ meas dc out_c find v(out) at=0.3
 echo \"result out_a \$&out_a\"
 echo \"result out_b \$&out_b\"
 echo \"result out_c \$&out_c\"
-tran 2n 10u
+tran 2n [expr {$jump + 5}]u
 meas tran o0 avg v(out) from=0.8u to=0.99u
 meas tran o1 avg v(out) from=4.6u to=4.99u
 let mark = o0 + 0.632 * (o1 - o0)
-meas tran t63 when v(out)=\$&mark rise=1 from=1u
+meas tran t63 when v(out)=\$&mark $crossing=1 from=1u
 let tau = t63 - 1.0005u
-meas tran o2 avg v(out) from=9.6u to=9.99u
-meas tran o_jump find v(out) at=5.004u
-let mark50 = o1 + 0.5 * (o2 - o1)
-let mark90 = o1 + 0.9 * (o2 - o1)
-meas tran t50 when v(out)=\$&mark50 rise=1 from=5u
-meas tran t90 when v(out)=\$&mark90 rise=1 from=5u
+meas tran o_base avg v(out) from=${base_from}u to=${base_to}u
+meas tran o2 avg v(out) from=${top_from}u to=${top_to}u
+meas tran o_jump find v(out) at=[expr {$jump + 0.004}]u
+let mark50 = o_base + 0.5 * (o2 - o_base)
+let mark90 = o_base + 0.9 * (o2 - o_base)
+meas tran t50 when v(out)=\$&mark50 rise=1 from=${jump}u
+meas tran t90 when v(out)=\$&mark90 rise=1 from=${jump}u
 let edge = t90 - t50
-let step = o2 - o1
-let feed = (o_jump - o1) / 0.28
+let step = o2 - o_base
+let feed = (o_jump - o_base) / 0.28
 echo \"result feed \$&feed\"
 echo \"result tau \$&tau\"
 echo \"result edge \$&edge\"
@@ -381,7 +454,11 @@ echo \"result step \$&step\"
 
 # PARAMETERS
 proc ::ludex::model_bench::parameters {} {
+    global env
+    variable holes
+    variable sign
     variable board_vbase
+    variable board_vclamp
     variable board_leakage_pa
 
     set quanta [quanta]
@@ -391,15 +468,15 @@ proc ::ludex::model_bench::parameters {} {
     set samp [sampler]
     set fol [follower]
 
-    # integrator: 0.2 pC moves pre by G, and in by -G / A0
+    # integrator: 0.2 pC moves pre by G and in by -G / A0, both turned for holes
     set dpre [expr {[dict get $front pre1] - [dict get $front pre0]}]
     set din [expr {[dict get $front in1] - [dict get $front in0]}]
-    if {$dpre <= 0 || $din >= 0} {
+    if {$sign * $dpre <= 0 || $sign * $din >= 0} {
         error "front end: 0.2 pC moved pre by $dpre V and in by $din V"
     }
     # gain = 1 / (Cf + (Cf + Cin) / A0) with Cin = ratio Cf
     set a0 [expr {-$dpre / $din}]
-    set gain [expr {$dpre / 0.2}]
+    set gain [expr {$sign * $dpre / 0.2}]
     set cf [expr {1.0 / ($gain * (1.0 + (1.0 + $ratio) / $a0))}]
 
     # 45 ns after the charge, pre has settled but for the current into Cc, which still holds it
@@ -408,7 +485,7 @@ proc ::ludex::model_bench::parameters {} {
     set load_ratio [expr {([dict get $front pre1] - $pre_early) / ($pre_early - [dict get $front plate_early])}]
 
     set ds [expr {[dict get $samp s1] - [dict get $samp s0]}]
-    set divider [expr {$ds / 0.2}]
+    set divider [expr {$ds / ($sign * 0.2)}]
 
     # out = OUT0 + OUT_GAIN s + OUT_CURVE s^2 through s = 0, 0.15 and 0.30 V
     set a [dict get $fol out_a]
@@ -424,23 +501,33 @@ proc ::ludex::model_bench::parameters {} {
     dict set p TAU_PRE_NS [expr {[dict get $front tau] * 1e9}]
     dict set p SLEW_UP_V_US [expr {[dict get $front slew_up] * 1e-6}]
     dict set p SLEW_DOWN_V_US [expr {-[dict get $front slew_down] * 1e-6}]
-    dict set p PRE_LOW_V 0.0
-    dict set p PRE_HIGH_V [dict get $front pre_high]
-    dict set p VBASE_V [dict get $front pre0]
-    dict set p VREF_V $board_vbase
+    # pre reaches one rail only, the other is left at a supply
+    if {$holes} {
+        dict set p PRE_LOW_V [dict get $front pre_rail]
+        dict set p PRE_HIGH_V $env(SIGNOFF_VDD)
+    } else {
+        dict set p PRE_LOW_V 0.0
+        dict set p PRE_HIGH_V [dict get $front pre_rail]
+    }
+    dict set p [level_name VBASE_V] [dict get $front pre0]
+    dict set p [level_name VREF_V] $board_vbase
     dict set p LEAK_PA $board_leakage_pa
     dict set p LOAD_RATIO $load_ratio
     foreach q $quanta k {0 1 2 3 4 5 6} {
         dict set p Q${k}_PC $q
     }
     for {set k 0} {$k < 8} {incr k} {
-        dict set p VTH${k}_V [dict get $disc vth$k]
+        dict set p [level_name VTH${k}_V] [dict get $disc vth$k]
     }
     dict set p DISC_DELAY_NS [expr {[dict get $disc delay] * 1e9}]
     dict set p TAU_RC_NS [expr {[dict get $samp tau_rc] * 1e9}]
     dict set p TAU_BYPASS_NS [expr {[dict get $samp tau_bypass] * 1e9}]
     dict set p DIVIDER $divider
-    dict set p S_PEDESTAL_V [dict get $samp s0]
+    # VCLAMP_V keeps the model's 0 V, which the check below would refuse
+    if {$holes} {
+        dict set p VCLAMP_HOLES_V $board_vclamp
+    }
+    dict set p S_PEDESTAL_V [expr {[dict get $samp s0] - $board_vclamp}]
     dict set p HOLD_SHARE [dict get $samp hold_share]
     dict set p OUT0_V $a
     dict set p OUT_GAIN $slope
@@ -459,8 +546,10 @@ proc ::ludex::model_bench::parameters {} {
 
 proc ::ludex::model_bench::write_parameters {path parameters} {
     global env
+    variable holes
+    set mode [expr {$holes ? " in hole mode" : ""}]
     set handle [open $path w]
-    puts $handle "// Channel model parameters at $env(SIGNOFF_CORNER), written by tcl/model_bench.tcl."
+    puts $handle "// Channel model parameters$mode at $env(SIGNOFF_CORNER), written by tcl/model_bench.tcl."
     dict for {name value} $parameters {
         puts $handle [format "defparam u_channel.%s = %.9g;" $name $value]
     }
@@ -471,9 +560,10 @@ proc ::ludex::model_bench::write_parameters {path parameters} {
 # The channel on the same charges, slots as in the function bench.
 proc ::ludex::model_bench::channel_slots {charges delays} {
     global env root
+    variable holes
     set count [llength $charges]
     set stop [expr {8.1e-6 + 8e-6 * ($count - 1)}]
-    set text "[::ludex::spice::channel_head $root {model: channel}]
+    set text "[::ludex::spice::channel_head $root {model: channel} $holes]
 .param trim_code0=0 trim_code1=0 trim_code2=1
 Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
 Rrst rst_board rst_n 50
@@ -487,7 +577,7 @@ Rcal cal_board cal 50
     foreach charge $charges delay $delays {
         if {$charge > 0} {
             set at [expr {4.0e-6 + 8e-6 * $index + $delay * 1e-9}]
-            append text "Iq$index det 0 pulse(0 {${charge}p/tq} $at 5n 5n 10n 1)\n"
+            append text "Iq$index det 0 pulse(0 {charge_sign*${charge}p/tq} $at 5n 5n 10n 1)\n"
         }
         incr index
     }
@@ -522,10 +612,12 @@ proc ::ludex::model_bench::read_back {slot dark gain mean} {
 
 proc ::ludex::model_bench::run {} {
     global env root
+    variable holes
     variable gain_charge
     variable channel_charges
     variable channel_delays_ns
     set dir $env(SIGNOFF_DIR)
+    set polarity [expr {$holes ? {+holes=1} : {}}]
 
     set parameters [parameters]
     set params [file join $dir params.svh]
@@ -537,7 +629,7 @@ proc ::ludex::model_bench::run {} {
     set binary [::ludex::model::compile $root $dir $params]
 
     # model gain from its own dark and first-range slots
-    set reference [::ludex::model::slots $binary $dir reference [list 0 $gain_charge]]
+    set reference [::ludex::model::slots $binary $dir reference [list 0 $gain_charge] $polarity]
     set dark [lindex $reference 0 3]
     set gain [expr {([lindex $reference 1 3] - $dark) / $gain_charge}]
 
@@ -547,7 +639,7 @@ proc ::ludex::model_bench::run {} {
         lappend lines "$charge $delay 0 0"
     }
     set model {}
-    foreach slot [::ludex::model::run $binary $dir agreement $lines] {
+    foreach slot [::ludex::model::run $binary $dir agreement $lines $polarity] {
         lappend model [lrange $slot 0 3]
     }
     set channel [channel_slots $channel_charges $channel_delays_ns]
@@ -566,7 +658,7 @@ proc ::ludex::model_bench::run {} {
     for {set k 0} {$k <= 165} {incr k} {
         lappend coarse [format %.4f [expr {0.30 + 0.02 * $k}]]
     }
-    set sweep [::ludex::model::slots $binary $dir coarse [concat 0 $coarse]]
+    set sweep [::ludex::model::slots $binary $dir coarse [concat 0 $coarse] $polarity]
     set fine {}
     set edges 0
     for {set k 2} {$k < [llength $sweep]} {incr k} {
@@ -581,7 +673,7 @@ proc ::ludex::model_bench::run {} {
     if {$edges != 7} {
         error "model sweep from 0.30 to 3.60 pC crossed $edges range edges, not 7"
     }
-    set sweep [::ludex::model::slots $binary $dir fine [concat 0 $fine]]
+    set sweep [::ludex::model::slots $binary $dir fine [concat 0 $fine] $polarity]
     set fine_dark [lindex $sweep 0 3]
     set step_largest 0.0
     set previous {}

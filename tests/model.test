@@ -36,4 +36,18 @@ test slew-garbled {a missing time fails} -body {
     ::ludex::model::slew_from_edge nan 355.0 0.28
 } -returnCodes error -match glob -result {slew: time, tau and step*}
 
+# MODEL RUNS
+test slots-polarity {with +holes=1 a charge moves out down, without it up} -setup {
+    set dir [makeDirectory model_runs]
+    set params [makeFile {} defaults.svh $dir]
+} -body {
+    set binary [::ludex::model::compile $root $dir $params]
+    set electrons [::ludex::model::slots $binary $dir electrons {0 0.2}]
+    set holes [::ludex::model::slots $binary $dir holes {0 0.2} +holes=1]
+    list [expr {[lindex $electrons 1 3] > [lindex $electrons 0 3] + 0.05}] \
+        [expr {[lindex $holes 1 3] < [lindex $holes 0 3] - 0.05}]
+} -cleanup {
+    removeDirectory model_runs
+} -result {1 1}
+
 cleanupTests
