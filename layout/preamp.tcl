@@ -100,7 +100,7 @@ proc narrow_terminals {name bbox width} {
 load preamp
 set regulation_pair [list {*}[unit_array XMregulation 0 1] {*}[unit_array XMreference 0 2] {*}[unit_array XMregulation 1 1]]
 set rows [list \
-    [list {*}[unit_array XM1 0 10] [unit XMS3n] [unit XMS3p] [unit XMS2] [unit XMS1] [unit XMS1_dummy]] \
+    [list {*}[unit_array XM1 0 10] [unit XMS3n] [unit XMS3p] [unit XMS2p] [unit XMS2n] [unit XMS1] [unit XMS1_dummy]] \
     [unit_array XM1 10 10] \
     [list {*}[unit_array XM1 20 10] {*}[unit_array XMcascode 0 5]] \
     [unit_array XMdrain_sink 0 8] \

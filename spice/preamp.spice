@@ -80,10 +80,11 @@ XCregulation  cascode_n vss cap_cmim w=22.35u l=22.35u m=4                    ; 
 XCf in cf_plate cap_cmim w=25.8u l=25.8u                                      ; 1 pF
 
 * PRESET SWITCHES
-XMS1  in s1 pre vss sg13_lv_nmos w=15u l=0.13u ng=2            ; 160 to 260 Ohm, 2 fC of channel charge
-XMS2  cf_plate s2 vbase vss sg13_lv_nmos w=1u l=0.13u ng=1     ; settles Cf well within the reset
-XMS3n cf_plate s3 pre vss sg13_lv_nmos w=4u l=0.13u ng=1       ; low end of pre
-XMS3p cf_plate s3_b pre vdd sg13_lv_pmos w=8u l=0.13u ng=1     ; high end of pre
+XMS1  in s1 pre vss sg13_lv_nmos w=15u l=0.13u ng=2           ; 160 to 260 Ohm, 2 fC of channel charge
+XMS2n cf_plate s2 vbase vss sg13_lv_nmos w=1u l=0.13u ng=1     ; settles Cf well within the reset, vbase at 0.30 V
+XMS2p cf_plate s2_b vbase vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; vbase at 0.85 V, as fast as XMS2n at slow_cold
+XMS3n cf_plate s3 pre vss sg13_lv_nmos w=4u l=0.13u ng=1      ; low end of pre
+XMS3p cf_plate s3_b pre vdd sg13_lv_pmos w=8u l=0.13u ng=1    ; high end of pre
 XMS1_dummy in s1_b in vss sg13_lv_nmos w=7.5u l=0.13u ng=1  ; half of S1, turns on as S1 turns off and takes back charge that S1 and the wiring leave on in
 
 * NON-OVERLAP
