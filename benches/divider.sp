@@ -15,7 +15,7 @@ Cbase vbase 0 10n
 
 * BLOCKS
 xbias ibias bn_pre bp_pre bn_disc bp_fol vdd 0 bias
-xsampler pre s vbase track park bypass clamp vdd 0 sampler
+xsampler pre s vbase 0 track park bypass clamp vdd 0 sampler
 xfollower s out bp_fol 0 vdd 0 follower
 Cadc out 0 10p
 

@@ -16,19 +16,22 @@ set switch_rows {
     {
         {XMtn sg13_lv_nmos {w 0.5 l 0.13 nf 1} {track_b track vss vss}}
         {XMbn sg13_lv_nmos {w 1 l 0.13 nf 1} {bypass_b bypass vss vss}}
+        {XMpn sg13_lv_nmos {w 0.5 l 0.13 nf 1} {park_b park vss vss}}
         {XMyn sg13_lv_nmos {w 5 l 0.13 nf 2} {pre bypass plate vss}}
         {XMkn sg13_lv_nmos {w 6 l 0.13 nf 1} {r track plate vss}}
-        {XMpk sg13_lv_nmos {w 2 l 0.13 nf 1} {plate park vbase vss}}
-        {XMcl sg13_lv_nmos {w 4 l 0.13 nf 1} {s clamp vss vss}}
+        {XMpkn sg13_lv_nmos {w 2 l 0.13 nf 1} {plate park vbase vss}}
+        {XMcl sg13_lv_nmos {w 4 l 0.13 nf 1} {s clamp vclamp vss}}
     }
     {
         {XMtp sg13_lv_pmos {w 1 l 0.13 nf 1} {track_b track vdd vdd}}
         {XMbp sg13_lv_pmos {w 2 l 0.13 nf 1} {bypass_b bypass vdd vdd}}
+        {XMpp sg13_lv_pmos {w 1 l 0.13 nf 1} {park_b park vdd vdd}}
         {XMyp sg13_lv_pmos {w 5 l 0.13 nf 4} {pre bypass_b plate vdd}}
         {XMkp sg13_lv_pmos {w 6 l 0.13 nf 2} {r track_b plate vdd}}
+        {XMpkp sg13_lv_pmos {w 3 l 0.13 nf 1} {plate park_b vbase vdd}}
     }
 }
-set ports {pre s vbase track park bypass clamp vdd vss}
+set ports {pre s vbase vclamp track park bypass clamp vdd vss}
 lassign [draw_block $switch_rows $ports] switch_box switch_height spines
 lassign $switch_box switch_left switch_bottom switch_right
 
