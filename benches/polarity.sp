@@ -12,7 +12,7 @@
 * Each change is made 2 us into the slot low before slots 2 and 5, and slot stays low for the
 * datasheet's minimum of 8 us after it.
 .param change_holes=18.05u change_electrons=50.05u
-.csparam change_holes={change_holes} change_electrons={change_electrons}
+.csparam change_holes={change_holes} change_electrons={change_electrons} supply={vdd}
 Vrst_src rst_board 0 pwl(0 0 150n 0 151n {vdd})
 Rrst rst_board rst_n 50
 Vslot_src slot_board 0 pwl(0 0 2.05u 0 2.051u {vdd} 8.05u {vdd} 8.051u 0 10.05u 0 10.051u {vdd}
@@ -42,7 +42,7 @@ let t1 = change_holes
 let t2 = t1 + 10e-9
 let t3 = change_electrons
 let t4 = t3 + 10e-9
-let v_high = vdd
+let v_high = supply
 alter @vholes[pwl] = [ 0 0 $&t1 0 $&t2 $&v_high $&t3 $&v_high $&t4 0 ]
 alter @vbase_src[pwl] = [ 0 0.30 $&t1 0.30 $&t2 0.85 $&t3 0.85 $&t4 0.30 ]
 alter @vthr_src[pwl] = [ 0 0.79 $&t1 0.79 $&t2 0.36 $&t3 0.36 $&t4 0.79 ]
