@@ -98,3 +98,36 @@ proc ::ludex::model::slew_from_edge {time tau step} {
     }
     return [expr {sqrt($low * $high)}]
 }
+
+# Step response of two first-order lags in cascade, first and second in ns, at time ns.
+proc ::ludex::model::two_lags {time first second} {
+    if {abs($first - $second) < 1e-9 * $first} {
+        return [expr {1.0 - exp(-$time / $first) * (1.0 + $time / $first)}]
+    }
+    return [expr {1.0 - ($first * exp(-$time / $first) - $second * exp(-$time / $second))
+        / ($first - $second)}]
+}
+
+# The second lag (ns) that brings a step through the first to 63.2 % at time ns. The response
+# falls as the second lag grows, from 1 - exp(-time / first) with no second lag.
+proc ::ludex::model::second_lag {time first} {
+    foreach value [list $time $first] {
+        if {![::ludex::spice::is_number $value] || $value <= 0} {
+            error "second lag: time and first lag must be positive numbers, not $value"
+        }
+    }
+    if {$time <= $first * 1.0001} {
+        error "second lag: 63 % at $time ns is no later than through the first lag of $first ns"
+    }
+    set low [expr {1e-6 * $time}]
+    set high [expr {1e3 * $time}]
+    for {set k 0} {$k < 100} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[two_lags $time $first $middle] > 0.632} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}

@@ -322,7 +322,8 @@ echo \"result ratio \$&ratio\"
 
 # SAMPLER
 # Driven from an ideal pre through the bench source, with the follower as its load. A step
-# while bypass is on gives the bypass time, one after the clamp opens the divider and the RC.
+# while bypass is on gives the bypass time, one after the clamp opens the divider and the RC,
+# and out behind them the follower's lag on a residual.
 # A last step with track opened 500 ns later, while out is still moving, gives the share of
 # out's move that reaches the held s. Pre rests 10 mV from vbase and steps into the signal
 # range.
@@ -365,6 +366,11 @@ meas tran s1 avg v(s) from=5.6u to=5.98u
 let mark = s0 + 0.632 * (s1 - s0)
 meas tran t63 when v(s)=\$&mark $crossing=1 from=3u
 let tau_rc = t63 - 3.0005u
+meas tran out0 avg v(out) from=2.6u to=2.98u
+meas tran out1 avg v(out) from=5.6u to=5.98u
+let mark = out0 + 0.632 * (out1 - out0)
+meas tran t63_out when v(out)=\$&mark $crossing=1 from=3u
+let out_lag = t63_out - 3.0005u
 meas tran s_hold avg v(s) from=6.5u to=7u
 meas tran s_held find v(s) at=8.05u
 meas tran s_late find v(s) at=9.95u
@@ -376,11 +382,12 @@ echo \"result tau_bypass \$&tau_bypass\"
 echo \"result s0 \$&s0\"
 echo \"result s1 \$&s1\"
 echo \"result tau_rc \$&tau_rc\"
+echo \"result out_lag \$&out_lag\"
 echo \"result s_hold \$&s_hold\"
 .endc
 .end
 "
-    return [simulate sampler $text {tau_bypass s0 s1 tau_rc s_hold hold_share}]
+    return [simulate sampler $text {tau_bypass s0 s1 tau_rc out_lag s_hold hold_share}]
 }
 
 # FOLLOWER
@@ -446,10 +453,7 @@ echo \"result step \$&step\"
 .endc
 .end
 "
-    set results [simulate follower $text {out_a out_b out_c feed tau edge step}]
-    dict set results slew [::ludex::model::slew_from_edge [expr {[dict get $results edge] * 1e9}] \
-        [expr {[dict get $results tau] * 1e9}] [dict get $results step]]
-    return $results
+    return [simulate follower $text {out_a out_b out_c feed tau edge step}]
 }
 
 # PARAMETERS
@@ -494,6 +498,21 @@ proc ::ludex::model_bench::parameters {} {
     set curve [expr {($c - 2.0 * $b + $a) / (2.0 * 0.15 * 0.15)}]
     set slope [expr {($b - $a) / 0.15 - $curve * 0.15}]
 
+    # The follower falls faster the further out lags, while the model falls on one exponential.
+    # For holes, whose residual falls, the time constant is fitted to out behind the RC in the
+    # sampler bench, because the small step's left the model's late residual behind the
+    # transistors' at the read. The slew is solved with the time constant that the model uses.
+    set tau_rc [expr {[dict get $samp tau_rc] * 1e9}]
+    set tau_out [expr {[dict get $fol tau] * 1e9}]
+    if {$holes} {
+        set small_step $tau_out
+        set tau_out [::ludex::model::second_lag [expr {[dict get $samp out_lag] * 1e9}] $tau_rc]
+        puts stderr [format "follower: %.1f ns on a small falling step, %.1f ns behind the RC" \
+            $small_step $tau_out]
+    }
+    set slew [::ludex::model::slew_from_edge [expr {[dict get $fol edge] * 1e9}] $tau_out \
+        [dict get $fol step]]
+
     set p [dict create]
     dict set p CF_PF $cf
     dict set p CIN_PF [expr {$ratio * $cf}]
@@ -520,7 +539,7 @@ proc ::ludex::model_bench::parameters {} {
         dict set p [level_name VTH${k}_V] [dict get $disc vth$k]
     }
     dict set p DISC_DELAY_NS [expr {[dict get $disc delay] * 1e9}]
-    dict set p TAU_RC_NS [expr {[dict get $samp tau_rc] * 1e9}]
+    dict set p TAU_RC_NS $tau_rc
     dict set p TAU_BYPASS_NS [expr {[dict get $samp tau_bypass] * 1e9}]
     dict set p DIVIDER $divider
     # VCLAMP_V keeps the model's 0 V, which the check below would refuse
@@ -532,8 +551,8 @@ proc ::ludex::model_bench::parameters {} {
     dict set p OUT0_V $a
     dict set p OUT_GAIN $slope
     dict set p OUT_CURVE $curve
-    dict set p TAU_OUT_NS [expr {[dict get $fol tau] * 1e9}]
-    dict set p SLEW_OUT_V_US [dict get $fol slew]
+    dict set p TAU_OUT_NS $tau_out
+    dict set p SLEW_OUT_V_US $slew
     dict set p GATE_FEED [dict get $fol feed]
 
     dict for {name value} $p {

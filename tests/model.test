@@ -36,6 +36,20 @@ test slew-garbled {a missing time fails} -body {
     ::ludex::model::slew_from_edge nan 355.0 0.28
 } -returnCodes error -match glob -result {slew: time, tau and step*}
 
+# TWO LAGS
+test second-lag-equal {two equal lags of 300 ns reach 63.2 % at 2.146 times 300 ns} -body {
+    near [::ludex::model::second_lag [expr {2.1462 * 300.0}] 300.0] 300.0 1e-3
+} -result 1
+
+test second-lag-round-trip {the lag found brings the step to 63.2 % at the time given} -body {
+    set second [::ludex::model::second_lag 630.0 290.0]
+    near [::ludex::model::two_lags 630.0 290.0 $second] 0.632 1e-9
+} -result 1
+
+test second-lag-too-early {a crossing no later than the first lag alone gives fails} -body {
+    ::ludex::model::second_lag 250.0 290.0
+} -returnCodes error -match glob -result {second lag: 63 % at 250.0 ns*}
+
 # MODEL RUNS
 test slots-polarity {with +holes=1 a charge moves out down, without it up} -setup {
     set dir [makeDirectory model_runs]
