@@ -7,8 +7,8 @@ source [file join $root tcl model.tcl]
 
 namespace eval ::ludex::model_bench {
     variable holes [::ludex::spice::polarity $argv]
-    variable sign [expr {$holes ? -1 : 1}]  ;# direction in which a charge moves pre
-    variable crossing [expr {$holes ? "fall" : "rise"}]
+    variable sign [expr {$holes ? -1 : 1}]              ;# direction in which a charge moves pre
+    variable crossing [expr {$holes ? "fall" : "rise"}] ;# the same for a measure
     variable quantum_nominal 0.4375
     variable gain_charge 0.42               ;# pC, near the top of the first range
     variable channel_charges {0 1.60 3.30 0.40}
