@@ -4,7 +4,7 @@ quanta bench
 .param tfirst=100n period=200n tend=1500n
 
 * CORE
-xcore in pre vthr trim0 trim1 trim2 comp p0 p1 p2 p3 p4 p5 p6 vph vpl bn vdd 0 core
+xcore in pre vthr trim0 trim1 trim2 0 comp p0 p1 p2 p3 p4 p5 p6 vph vpl bn vdd 0 core
 ccomp comp 0 10f
 
 * HELD INPUT

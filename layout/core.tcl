@@ -33,22 +33,27 @@ lassign $driver_box driver_left driver_bottom driver_right
 set driver_width [expr {$driver_right - $driver_left}]
 
 # DISCRIMINATOR
-# The input pair and the trim DAC are split into unit devices and interleaved. LVS merges
-# the parallel units back into the schematic's devices.
+# The electron comparator, the output NAND and the polarity and trim inverters. The input pair
+# and the trim DAC are split into unit devices and interleaved. LVS merges the parallel units
+# back into the schematic's devices. The nets that the hole comparator shares are ports, whose
+# spines stop at their highest channel. The second stage and the NAND sit at the left ends of
+# the top two rows, next to the spines, which keeps stage2 short: its wiring sets the delay.
 load ludex_discriminator
 set unit_dac {w 1.5 l 2 nf 1}
 set unit_cascode {w 0.5 l 2 nf 1}
 set unit_pair {w 2 l 2 nf 1}
+set shared {pre vthr trim0 trim1 trim2 trim0_n trim1_n trim2_n holes holes_n bn stage2_hb}
 set discriminator_rows [list \
     {
-        {XMtail sg13_lv_nmos {w 2 l 2 nf 18} {tail bn vss vss}}
+        {XMtail sg13_lv_nmos {w 2 l 2 nf 18} {tail bn_e vss vss}}
     } {
-        {XMbias sg13_lv_nmos {w 2 l 2 nf 9} {bn bn vss vss}}
-        {XMsink sg13_lv_nmos {w 1.2 l 2 nf 2} {stage2 bn vss vss}}
-        {XMout_n sg13_lv_nmos {w 0.5 l 0.13 nf 1} {comp stage2 vss vss}}
+        {XMbias sg13_lv_nmos {w 2 l 2 nf 9} {bn_e bn_e vss vss}}
+        {XMsteer sg13_lv_nmos {w 1 l 0.3 nf 1} {bn holes_n bn_e vss}}
+        {XMpark sg13_lv_nmos {w 0.3 l 0.3 nf 1 guard 0} {bn_e holes vss vss}}
         {XMinv0_n sg13_lv_nmos {w 0.3 l 0.13 nf 1 guard 0} {trim0_n trim0 vss vss}}
         {XMinv1_n sg13_lv_nmos {w 0.3 l 0.13 nf 1 guard 0} {trim1_n trim1 vss vss}}
         {XMinv2_n sg13_lv_nmos {w 0.3 l 0.13 nf 1 guard 0} {trim2_n trim2 vss vss}}
+        {XMpol_n sg13_lv_nmos {w 0.3 l 0.13 nf 1 guard 0} {holes_n holes vss vss}}
     } [list \
         [list XMpre_a sg13_lv_nmos $unit_pair {mirror pre tail vss}] \
         [list XMthr_a sg13_lv_nmos $unit_pair {stage1 vthr tail vss}] \
@@ -57,14 +62,14 @@ set discriminator_rows [list \
         [list XMpre_c sg13_lv_nmos $unit_pair {mirror pre tail vss}] \
         [list XMthr_c sg13_lv_nmos $unit_pair {stage1 vthr tail vss}] \
     ] [list \
-        [list XMdac2_a sg13_lv_nmos $unit_dac {unit2 bn vss vss}] \
-        [list XMdac1_a sg13_lv_nmos $unit_dac {unit1 bn vss vss}] \
-        [list XMdac2_b sg13_lv_nmos $unit_dac {unit2 bn vss vss}] \
-        [list XMdac0 sg13_lv_nmos $unit_dac {unit0 bn vss vss}] \
-        [list XMfixed sg13_lv_nmos $unit_dac {unit_fixed bn vss vss}] \
-        [list XMdac2_c sg13_lv_nmos $unit_dac {unit2 bn vss vss}] \
-        [list XMdac1_b sg13_lv_nmos $unit_dac {unit1 bn vss vss}] \
-        [list XMdac2_d sg13_lv_nmos $unit_dac {unit2 bn vss vss}] \
+        [list XMdac2_a sg13_lv_nmos $unit_dac {unit2 bn_e vss vss}] \
+        [list XMdac1_a sg13_lv_nmos $unit_dac {unit1 bn_e vss vss}] \
+        [list XMdac2_b sg13_lv_nmos $unit_dac {unit2 bn_e vss vss}] \
+        [list XMdac0 sg13_lv_nmos $unit_dac {unit0 bn_e vss vss}] \
+        [list XMfixed sg13_lv_nmos $unit_dac {unit_fixed bn_e vss vss}] \
+        [list XMdac2_c sg13_lv_nmos $unit_dac {unit2 bn_e vss vss}] \
+        [list XMdac1_b sg13_lv_nmos $unit_dac {unit1 bn_e vss vss}] \
+        [list XMdac2_d sg13_lv_nmos $unit_dac {unit2 bn_e vss vss}] \
     ] [list \
         [list XMcascode2_a sg13_lv_nmos $unit_cascode {bit2 vthr unit2 vss}] \
         [list XMcascode1_a sg13_lv_nmos $unit_cascode {bit1 vthr unit1 vss}] \
@@ -75,6 +80,9 @@ set discriminator_rows [list \
         [list XMcascode1_b sg13_lv_nmos $unit_cascode {bit1 vthr unit1 vss}] \
         [list XMcascode2_d sg13_lv_nmos $unit_cascode {bit2 vthr unit2 vss}] \
     ] {
+        {XMsink sg13_lv_nmos {w 1.2 l 2 nf 2} {stage2 bn_e vss vss}}
+        {XMnand_n sg13_lv_nmos {w 0.5 l 0.13 nf 1} {comp stage2 nand vss}}
+        {XMnand_nh sg13_lv_nmos {w 0.5 l 0.13 nf 1} {nand stage2_hb vss vss}}
         {XMset0 sg13_lv_nmos {w 0.5 l 0.3 nf 1} {stage1 trim0 bit0 vss}}
         {XMclear0 sg13_lv_nmos {w 0.5 l 0.3 nf 1} {mirror trim0_n bit0 vss}}
         {XMset1 sg13_lv_nmos {w 0.5 l 0.3 nf 1} {stage1 trim1 bit1 vss}}
@@ -82,21 +90,85 @@ set discriminator_rows [list \
         {XMset2 sg13_lv_nmos {w 0.5 l 0.3 nf 1} {stage1 trim2 bit2 vss}}
         {XMclear2 sg13_lv_nmos {w 0.5 l 0.3 nf 1} {mirror trim2_n bit2 vss}}
     } {
+        {XMgain sg13_lv_pmos {w 0.75 l 0.5 nf 1} {stage2 stage1 vdd vdd}}
+        {XMpark2 sg13_lv_pmos {w 0.5 l 0.13 nf 1} {stage2 holes_n vdd vdd}}
+        {XMnand_p sg13_lv_pmos {w 1 l 0.13 nf 1} {comp stage2 vdd vdd}}
+        {XMnand_ph sg13_lv_pmos {w 1 l 0.13 nf 1} {comp stage2_hb vdd vdd}}
         {XMdiode sg13_lv_pmos {w 3 l 1 nf 4} {mirror mirror vdd vdd}}
         {XMload sg13_lv_pmos {w 3 l 1 nf 4} {stage1 mirror vdd vdd}}
-        {XMgain sg13_lv_pmos {w 0.75 l 0.5 nf 1} {stage2 stage1 vdd vdd}}
-        {XMout_p sg13_lv_pmos {w 1 l 0.13 nf 1} {comp stage2 vdd vdd}}
         {XMinv0_p sg13_lv_pmos {w 0.5 l 0.13 nf 1} {trim0_n trim0 vdd vdd}}
         {XMinv1_p sg13_lv_pmos {w 0.5 l 0.13 nf 1} {trim1_n trim1 vdd vdd}}
         {XMinv2_p sg13_lv_pmos {w 0.5 l 0.13 nf 1} {trim2_n trim2 vdd vdd}}
+        {XMpol_p sg13_lv_pmos {w 0.5 l 0.13 nf 1} {holes_n holes vdd vdd}}
     }]
-set discriminator [draw_block $discriminator_rows {pre vthr trim0 trim1 trim2 comp bn vdd vss}]
+set discriminator [draw_block $discriminator_rows [concat $shared {comp vdd vss}] {ports_up 0}]
 lassign $discriminator disc_box disc_height disc_spines
 lassign $disc_box disc_left disc_bottom disc_right
 
+# HOLE COMPARATOR
+# The PMOS image of the electron comparator with its bias fold, drawn beside it. The pair and the
+# trim DAC are interleaved units as in the electron comparator, and the second stage sits at the
+# left ends of the bottom two rows.
+load ludex_holes
+set unit_dac_h {w 0.9 l 2 nf 1}
+set unit_cascode_h {w 0.9 l 1 nf 1}
+set unit_pair_h {w 2 l 1 nf 2}
+set switch_h {w 0.5 l 0.3 nf 1}
+set holes_rows [list \
+    {
+        {XMsource_h sg13_lv_pmos {w 1 l 2 nf 1} {stage2_h pbias vdd vdd}}
+        {XMinv_h_p sg13_lv_pmos {w 0.5 l 0.13 nf 1} {stage2_hb stage2_h vdd vdd}}
+        {XMpark_p sg13_lv_pmos {w 0.5 l 0.3 nf 1} {pbias holes vdd vdd}}
+        {XMpbias sg13_lv_pmos {w 2 l 2 nf 3} {pbias pbias vdd vdd}}
+        {XMtail_h sg13_lv_pmos {w 2 l 2 nf 12} {tail_h pbias vdd vdd}}
+    } {
+        {XMgain_h sg13_lv_nmos {w 0.3 l 0.6 nf 1 guard 0} {stage2_h stage1_h vss vss}}
+        {XMpark2_h sg13_lv_nmos {w 0.3 l 0.13 nf 1 guard 0} {stage2_h holes_n vss vss}}
+        {XMinv_h_n sg13_lv_nmos {w 1 l 0.13 nf 1} {stage2_hb stage2_h vss vss}}
+        {XMload_h sg13_lv_nmos {w 2 l 2 nf 4} {stage1_h mirror_h vss vss}}
+        {XMdiode_h sg13_lv_nmos {w 2 l 2 nf 4} {mirror_h mirror_h vss vss}}
+        {XMbias_h sg13_lv_nmos {w 2 l 2 nf 2} {bn_h bn_h vss vss}}
+        {XMfold sg13_lv_nmos {w 2 l 2 nf 1} {pbias bn_h vss vss}}
+        {XMsteer_h sg13_lv_nmos {w 1 l 0.3 nf 1} {bn holes bn_h vss}}
+        {XMpark_h sg13_lv_nmos {w 0.3 l 0.3 nf 1 guard 0} {bn_h holes_n vss vss}}
+    } [list \
+        [list XMpre_h_a sg13_lv_pmos $unit_pair_h {mirror_h pre tail_h vdd}] \
+        [list XMthr_h_a sg13_lv_pmos $unit_pair_h {stage1_h vthr tail_h vdd}] \
+        [list XMpre_h_b sg13_lv_pmos $unit_pair_h {mirror_h pre tail_h vdd}] \
+        [list XMthr_h_b sg13_lv_pmos $unit_pair_h {stage1_h vthr tail_h vdd}] \
+        [list XMpre_h_c sg13_lv_pmos $unit_pair_h {mirror_h pre tail_h vdd}] \
+        [list XMthr_h_c sg13_lv_pmos $unit_pair_h {stage1_h vthr tail_h vdd}] \
+    ] [list \
+        [list XMdac_h2_a sg13_lv_pmos $unit_dac_h {unit_h2 pbias vdd vdd}] \
+        [list XMdac_h1_a sg13_lv_pmos $unit_dac_h {unit_h1 pbias vdd vdd}] \
+        [list XMdac_h2_b sg13_lv_pmos $unit_dac_h {unit_h2 pbias vdd vdd}] \
+        [list XMdac_h0 sg13_lv_pmos $unit_dac_h {unit_h0 pbias vdd vdd}] \
+        [list XMdac_h2_c sg13_lv_pmos $unit_dac_h {unit_h2 pbias vdd vdd}] \
+        [list XMdac_h1_b sg13_lv_pmos $unit_dac_h {unit_h1 pbias vdd vdd}] \
+        [list XMdac_h2_d sg13_lv_pmos $unit_dac_h {unit_h2 pbias vdd vdd}] \
+    ] [list \
+        [list XMcascode_h2_a sg13_lv_pmos $unit_cascode_h {bit_h2 vthr unit_h2 vdd}] \
+        [list XMcascode_h1_a sg13_lv_pmos $unit_cascode_h {bit_h1 vthr unit_h1 vdd}] \
+        [list XMcascode_h2_b sg13_lv_pmos $unit_cascode_h {bit_h2 vthr unit_h2 vdd}] \
+        [list XMcascode_h0 sg13_lv_pmos $unit_cascode_h {bit_h0 vthr unit_h0 vdd}] \
+        [list XMcascode_h2_c sg13_lv_pmos $unit_cascode_h {bit_h2 vthr unit_h2 vdd}] \
+        [list XMcascode_h1_b sg13_lv_pmos $unit_cascode_h {bit_h1 vthr unit_h1 vdd}] \
+        [list XMcascode_h2_d sg13_lv_pmos $unit_cascode_h {bit_h2 vthr unit_h2 vdd}] \
+    ] [list \
+        [list XMset_h0 sg13_lv_pmos $switch_h {stage1_h trim0_n bit_h0 vdd}] \
+        [list XMclear_h0 sg13_lv_pmos $switch_h {mirror_h trim0 bit_h0 vdd}] \
+        [list XMset_h1 sg13_lv_pmos $switch_h {stage1_h trim1_n bit_h1 vdd}] \
+        [list XMclear_h1 sg13_lv_pmos $switch_h {mirror_h trim1 bit_h1 vdd}] \
+        [list XMset_h2 sg13_lv_pmos $switch_h {stage1_h trim2_n bit_h2 vdd}] \
+        [list XMclear_h2 sg13_lv_pmos $switch_h {mirror_h trim2 bit_h2 vdd}] \
+    ]]
+set holes [draw_block $holes_rows [concat $shared {vdd vss}] {ports_up 0}]
+lassign $holes holes_box holes_height holes_spines
+lassign $holes_box holes_left holes_bottom holes_right
+
 # CORE
 load core
-set pin_bottom -7.0
+set pin_bottom -17.0 ;# under the supply buses and the tracks of the nets that the comparators share
 set buses {vss -2.0 vdd -3.0 vph -4.0 vpl -5.0}
 
 # drivers in a row, origin of each at its own x
@@ -108,10 +180,12 @@ for {set k 0} {$k < 7} {incr k} {
 }
 set pump_right [expr {7 * ($driver_width + 1.0)}]
 
-# discriminator to the right
+# discriminator to the right, then the hole comparator
 set disc_origin [expr {$pump_right + 4.0 - $disc_left}]
 place ludex_discriminator discriminator [expr {$disc_origin + $disc_left}] $disc_bottom
-set core_right [expr {$disc_origin + $disc_right + 2.0}]
+set holes_origin [expr {$disc_origin + $disc_right + 2.0 - $holes_left}]
+place ludex_holes holes [expr {$holes_origin + $holes_left}] $holes_bottom
+set core_right [expr {$holes_origin + $holes_right + 2.0}]
 
 # supply buses under the blocks
 set bus_x0 -6.0
@@ -123,9 +197,11 @@ foreach {net by} $buses {
         lappend xs $sx
     }
     if {$net in {vdd vss}} {
-        set sx [extend $disc_spines $net $disc_origin $by 0.0]
-        via3 $sx $by
-        lappend xs $sx
+        foreach {spines origin} [list $disc_spines $disc_origin $holes_spines $holes_origin] {
+            set sx [extend $spines $net $origin $by 0.0]
+            via3 $sx $by
+            lappend xs $sx
+        }
     }
     rect m4 $bus_x0 [expr {$by - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$by + 0.25}]
     pin $net m4 $bus_x0 [expr {$by - 0.25}] [expr {$bus_x0 + 1.0}] [expr {$by + 0.25}]
@@ -136,9 +212,23 @@ for {set k 0} {$k < 7} {incr k} {
     set sx [extend $driver_spines drive [lindex $driver_origin $k] $pin_bottom 0.0]
     pin p$k m3 [expr {$sx - 0.15}] $pin_bottom [expr {$sx + 0.15}] [expr {$pin_bottom + 0.5}]
 }
-foreach net {pre vthr trim0 trim1 trim2 comp bn} {
+foreach net {pre vthr trim0 trim1 trim2 holes comp bn} {
     set sx [extend $disc_spines $net $disc_origin $pin_bottom 0.0]
     pin $net m3 [expr {$sx - 0.15}] $pin_bottom [expr {$sx + 0.15}] [expr {$pin_bottom + 0.5}]
+}
+
+# nets shared by the two comparators, one Metal4 track each under the supply buses
+set track_y -6.0
+foreach net $shared {
+    set xs {}
+    foreach {spines origin} [list $disc_spines $disc_origin $holes_spines $holes_origin] {
+        set sx [extend $spines $net $origin $track_y 0.0]
+        via3 $sx $track_y
+        lappend xs $sx
+    }
+    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$track_y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$track_y + 0.15}]
+    set track_y [expr {$track_y - $track_pitch}]
 }
 
 # PUMP ARRAY
