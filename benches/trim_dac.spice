@@ -8,7 +8,13 @@
 * The logic is replaced by drivers of 200 Ohm: the preamplifier is released at 1 us and the
 * sampler tracks as in a slot, so pre carries its normal load.
 xdut in pre s out cal vph vpl vbase vthr vclamp ibias trim0 trim1 trim2 holes comp
-+ reset park track bypass clamp 0 pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
++ reset park track bypass clamp settle pump0 pump1 pump2 pump3 pump4 pump5 pump6 vdd 0 channel_analog
+
+* The settle switches are closed for the first 150 ns, so that each operating point finds the
+* held gates on their references. With the keepers alone it railed pre at two trim codes in hole
+* mode at slow_cold.
+Vsettle_src settle_drive 0 pwl(0 {vdd} 150n {vdd} 151n 0)
+Rsettle settle_drive settle 200
 Vreset_src reset_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rreset reset_drive reset 200
 Vpark_src park_drive 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
