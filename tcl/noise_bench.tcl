@@ -24,6 +24,7 @@ proc ::ludex::noise_bench::deck {state output} {
     global root env
     variable f_stop
     variable holes
+    variable vbase
     lassign [sampler_capacitors] cc_size cg_size
     switch $state {
         integrating { set controls {reset 0 park 0 track 1 bypass 0 clamp 0} }
@@ -62,7 +63,14 @@ echo "result cc $&cc"
 echo "result cg $&cg"
 }]
     }
-    return [string map [list @AC@ $ac @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+    # In hole mode the 1 GOhm path alone leaves pre near in, about 0.45 V below vbase at
+    # slow_hot, so a noiseless DC current through it moves pre to vbase - 0.2 V first.
+    set move ""
+    if {$holes} {
+        set move [string repeat "let correction = (@TARGET@ - v(pre)) / 1e9\nalter ipos dc = @ipos\[dc\] + correction\nop\n" 2]
+        set move [string map [list @TARGET@ [expr {$vbase - 0.2}]] $move]
+    }
+    return [string map [list @AC@ $ac @MOVE@ $move @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
         @ROOT@ $root @SOURCES@ $sources @OUTPUT@ $output @FSTOP@ $f_stop @STATE@ $state \
         @CC@ $cc_size @CG@ $cg_size @HOLES@ $holes] {* noise of the channel, @STATE@
 .include @HEADER@
@@ -86,6 +94,7 @@ Rpump6 pump6 pump_idle 200
 Vcal_src cal_board 0 0
 Rcal cal_board cal 50
 Rdc_in pre in 1G noisy=0
+Ipos in 0 0
 Rdc_s s 0 1G noisy=0
 Iac det 0 dc 0 ac 1
 
@@ -97,14 +106,16 @@ Vcg_probe probe_cg 0 dc 0 ac 1
 
 .control
 op
-let vpre = v(pre)
+@MOVE@let vpre = v(pre)
 let vin = v(in)
 let im1 = abs(@n.xdut.xpreamp.xm1.nsg13_hv_pmos[ids]) * 1e6
 echo "result vpre $&vpre"
 echo "result vin $&vin"
 echo "result im1_ua $&im1"
 @AC@noise v(@OUTPUT@) Iac dec 20 1 @FSTOP@ 1
-setplot noise1
+* The spectrum is the plot before the integrated noise. Its number counts every analysis of
+* the run, so it is not taken by name.
+setplot previous
 set filetype=ascii
 write noise_@STATE@.raw
 .endc
