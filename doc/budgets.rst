@@ -263,6 +263,59 @@ take about 105 minutes, inside CI's 120 minutes by about 15 %. The function benc
 up to 14 minutes on two cores) and the slow-charge bench are the levers left, and both keep the
 whole channel because the logic acts during their measurement.
 
+Hole mode
+---------
+
+Run L is ``.ci/run`` on a clean clone of commit 6e8cdcd, the hole mode's sources, on 8 cores of
+the same machine with nothing beside it. Every configuration ended in SIGNOFF PASS. It took
+26.3 minutes and 166.9 CPU minutes (user and system time by ``time``). Its hole benches took
+49.5 of those minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Run L (min)
+   * - polarity (six slots, whole channel)
+     - 4
+     - 21.8
+   * - function_holes
+     - 1
+     - 8.5
+   * - trim_holes (four ramps a sample)
+     - 16
+     - 7.1
+   * - model_holes
+     - 1
+     - 4.3
+   * - trim_dac_holes
+     - 4
+     - 3.6
+   * - startup_holes
+     - 1
+     - 2.5
+   * - power, stability, preamp_op and baseline in hole mode
+     - 11
+     - 1.8
+
+The electron benches took 107.5 minutes in run L against 92.6 in run I, with the flow at 62 s
+against 71 s. We did not run them alone to part the machine's speed from the load of more runs
+at once. Held to two cores, run J took 0.69 minutes
+of wall time for each CPU minute of run I, and at that rate run L would take about 115 minutes,
+too near CI's 120. So CI now runs the polarity change at typ only and leaves the model's hole
+row to ``make holes``, about 20 CPU minutes less. Run N is ``.ci/run`` on a clean clone of
+commit b93f806, which makes that change alone. Every configuration ended in SIGNOFF PASS with
+the figures of run L. It took 25.9 minutes and 147.6 CPU minutes, about 102 minutes on two cores
+at run J's rate. That rate comes from one machine held to two cores, not from a 2-core machine,
+so the margin to CI's 120 minutes is an estimate, and a slower 2-core machine would eat it.
+
+``make holes`` runs every hole row at every corner from ``sweeps/holes.toml``. Run M is that
+target on commit 6e8cdcd, alone on the same machine, and its verdict, CPU and table are in
+``doc/records/holes.md``. It ended in SIGNOFF PASS after 94.2 CPU minutes, of which the hole
+function at four corners took 30.9, the polarity change 20.2, trim 11.1 over 32 samples and the
+start-up 10.1.
+
 Full-scale timing
 -----------------
 

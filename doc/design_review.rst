@@ -268,8 +268,7 @@ Review of the drawing and hole-collection plans
 The third landing was run whole in a clean clone and tried on slowly delivered charge, held-out
 phases and back-to-back slots, and the plans for drawing the remaining blocks and for hole
 collection were reviewed by reading and calculation. Rows T1 to T6 and P1 to P5 keep those
-findings. P1 to P4 belong to the hole mode, which is not built yet, so their rows name the
-tests that the hole mode must bring.
+findings. P1 to P4 belong to the hole mode, and their rows name the tests that it brought.
 
 .. list-table::
    :header-rows: 1
@@ -330,25 +329,33 @@ tests that the hole mode must bring.
      - A polarity change at the start of a 2 us reset leaves the references short, and the
        pump plates all flip at once.
      - major
-     - A polarity change is a sequence with ``slot`` low for at least 7 us.
-     - Not built yet: the polarity-change bench of the hole mode.
+     - A polarity change is a sequence: ``holes``, the trim code, vbase, vthr, vclamp and the
+       rest level of ``cal`` are set with ``slot`` low, and ``slot`` stays low for at least
+       8 us after them (datasheet, polarity change).
+     - ``polarity`` bench: six slots on the whole channel, a change to holes and back, each in
+       one slot low with the references on the board's sources, rows ``polarity_code`` and
+       ``polarity_residual`` on the first slot after each change.
    * - P2
      - A second comparator with its own bias breaks the power row, and an unbiased second
        stage can float.
      - major
      - One steered 5 uA bias, the idle second stage parked at its off rail, room made by T2.
-     - Not built yet: ``power`` in both polarities in the hole mode.
+     - Rows ``power``, ``power_margin``, ``power_holes`` and ``power_margin_holes`` at typ.
    * - P3
      - Every main row repeated in hole mode adds about 140 CPU minutes.
      - major
      - CI runs the hole rows that depend on polarity at their binding corners, about 60 CPU
        minutes. The rest is a make target with recorded results.
-     - Not built yet: the hole rows and their make target.
+     - The ``_holes`` rows of the channel configuration, ``make holes`` (every hole row at every
+       corner, ``sweeps/holes.toml``) and its record ``doc/records/holes.md``, and the CPU of
+       each in the budgets.
    * - P4
      - A combinational polarity makes ``pump`` unknown in the reset test.
      - minor
      - ``holes`` registered on a flop that ``rst_n`` clears, loaded only while ``slot`` is low.
-     - Not built yet: the reset test with the ``holes`` input.
+     - Reset test with ``holes`` unknown, low and high through a reset (row ``logic_reset``,
+       no unknown output). Logic case ``polarity_change`` checks ``pump`` against the
+       thermometer code XOR the registered polarity on every edge.
    * - P5
      - The follower's bias copy was read as 0.625 uA.
      - rejected
@@ -382,7 +389,8 @@ tests that the hole mode must bring.
      - minor
      - None now. The hole mode holds both rows at its own operating point, and the M1 array's
        capacitance on ``m1_drain`` is the first lever.
-     - Rows ``stability`` and ``headroom``. Not built yet: the hole mode's rows.
+     - Rows ``stability`` and ``headroom``, and ``stability_holes`` and ``headroom_holes`` at the
+       hole operating point.
    * - Q1
      - Run H with every measured lever still left about 220 CPU minutes, before the start-up and
        hole rows.
@@ -403,7 +411,9 @@ tests that the hole mode must bring.
        first slot, and a hole charge codes 7 with ``ovf``.
      - major
      - The power-up sequence runs the clock with ``slot`` low for at least 2 us after ``rst_n``
-       rises. The polarity flop and the rule that no slot starts before it has loaded belong to
-       the hole mode.
-     - Not built yet: the hole mode's start-up run with a charge above threshold in its first
-       slot.
+       rises, and the sequencer starts no slot until the polarity flop has loaded on a clock
+       edge with ``slot`` low.
+     - ``startup_holes`` bench from zero supplies with 0.6 pC of holes in its first slot (rows
+       ``startup_code_holes`` and ``startup_residual_holes``). Logic case
+       ``slot_before_first_edge``, and the planted fault ``polarity_before_load``, which lets
+       that slot start and is caught by the ``logic`` row.

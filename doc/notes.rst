@@ -1045,3 +1045,192 @@ extracted the three slots coded 0, 0 and 7 at every corner, and the 3.5 pC slot 
 To show what the bench guards, we ran it once at typ with the settle port tied to vss in a copy
 of ``channel_driven``. Every slot then coded 7 with ``ovf``, ``out`` stayed at 2.4 mV, and
 ``bp_filt`` was still at 1.194 V at the release.
+
+Hole collection
+---------------
+
+Every block keeps its circuit in hole mode, and what changes is where ``pre`` rests and which
+way each switch and reference moves. The board's references follow one parameter ``holes`` in
+``benches/board.spice``: vbase 0.30 or 0.85 V, vthr 0.79 or 0.36 V, vclamp 0 or 0.28 V, and the
+sign of the detector's charge and leakage. A hole deck is the electron deck's body with
+``holes=1``, and the command benches take the word ``holes`` as their argument.
+
+Preamplifier
+~~~~~~~~~~~~
+
+S2 is now a transmission gate, XMS2n (1 um) beside XMS2p (1.5 um). At slow_cold a 1 um PMOS
+passes 0.85 V with 4.7 kOhm and the 1 um NMOS 0.30 V with 3.2 kOhm, so 1.5 um settles Cf in the
+same time. With the NMOS alone at typ, Cf's plate ended the reset 45 mV short of 0.85 V and the
+offset after a swing was -54 mV.
+
+The charge that S2 leaves on Cf does not set the preset offset, because S1 opens first and fixes
+the charge on ``in``. Tripling XMS2p moved the hole offset by 0.09 mV at typ. The offset follows
+how far ``pre`` moves from its reset level (M1's self-bias point, 0.32 to 0.69 V over the
+corners) to vbase, by about -26 mV per volt, through the wiring between ``in`` and ``pre``, S1's
+own capacitance and M1's Miller capacitance against the 1 pF of Cf. On the preamplifier alone
+(a scratch deck with its own S1, S2 and S3 sequence) the offset 400 ns after the release was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vbase 0.30 V (mV)
+     - vbase 0.85 V (mV)
+   * - typ
+     - +3.71
+     - -10.55
+   * - slow_hot
+     - +0.72
+     - -11.80
+   * - slow_cold
+     - -0.37
+     - -13.19
+   * - fast_cold
+     - +8.77
+     - -7.01
+
+The hole offset is within the 15 mV of the ``preset_offset_holes`` row but thin at slow_cold.
+The lever, if it is needed, is to part the ``in`` and ``pre`` wiring around S1 in the layout.
+
+At the hole operating point the reset loop binds the phase margin at slow_hot (46.25 degrees),
+as it does for electrons, because the reset state does not depend on vbase. The integrating
+loop with ``pre`` near 0.65 V has 68.2 degrees at slow_cold, so the review's concern about S3
+conducting through its PMOS half binds nothing. The headroom does not depend on the polarity,
+because both use the range 0.30 to 0.85 V, and it binds on ``cascode_n`` at ``pre`` = 0.30 V.
+Scratch decks at the crossed corners with 1.08 V and 60 C gave 2.3 mV at sf and -0.9 mV at ff
+for both polarities, on ``cascode_n`` at ``pre`` = 0.30 V. They are not the crossed-corner runs of
+run X, whose 5.0 and 5.8 mV the pending row ``crossing_headroom`` quotes, and that row stays
+pending for both polarities.
+
+Sampler
+~~~~~~~
+
+Park is now a transmission gate (XMpkn 2 um, XMpkp 3 um, with its own minimum inverter for
+``park_b``). The 3 um PMOS gives 1.58 kOhm at 0.85 V against the NMOS's 1.61 kOhm at 0.30 V, both
+at slow_cold. The clamp takes ``s`` to the new pin vclamp and keeps its 4 um, because at 0.28 V
+it settles in about 500 ns, well inside the 3.6 us that the clamp is held, and its injection
+stays at 3 fC.
+
+Discriminator
+~~~~~~~~~~~~~
+
+The hole comparator is the PMOS image of the electron one: a PMOS pair of the electron pair's
+area, NMOS mirror loads of 16 um2 each because they set most of its offset, an NMOS second stage
+and a trim DAC of seven PMOS units with cascodes on vthr. The DAC has no fixed unit, so codes 3
+and 4 straddle vthr, and a set bit goes to ``stage1_h``, so that a higher code fires at a lower
+``pre`` and the trim search runs unchanged. Its switches are PMOS, because NMOS switches cut off
+when ``stage1_h`` rises above vdd - Vth, and the floating bit nodes slowed the comparator by
+about 8 ns.
+
+``holes`` steers the one 5 uA of ``bn`` into the diode of the comparator in use, and the idle
+diode is parked at vss. The hole side makes the core's only copy of the bias, 2.9 uA into a PMOS
+diode. ``comp`` is the NAND of the electron ``stage2`` and the inverted hole ``stage2_h``, and the
+idle second stage is parked at the rail that holds its input to the NAND high. The hole mode
+draws 2.66 uA more than the electron mode (3.2 uW at typ), and the electron mode draws what it
+drew before within 1 nA.
+
+Firing ``pre`` on the extracted core, with ``pre`` ramped slowly from a source (scratch decks
+of the core alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Electrons, codes 0 and 7 (mV)
+     - Holes, codes 0 and 7 (mV)
+     - Step, electrons and holes (mV)
+   * - typ
+     - 747.5, 823.4
+     - 397.6, 321.6
+     - 11.40, 11.07
+   * - slow_hot
+     - 744.3, 826.3
+     - 399.7, 321.6
+     - 12.29, 11.43
+   * - slow_cold
+     - 755.7, 817.3
+     - 393.5, 328.9
+     - 9.22, 9.45
+   * - fast_cold
+     - 752.6, 819.3
+     - 395.2, 322.3
+     - 10.03, 10.65
+
+The electron thresholds moved by 0.45 mV from the core before this work, because the second
+stage moved to the end of its row and its wiring fell from 43 to 28 fF. The hole comparator's
+delay at 5 mV overdrive is within 6.5 ns of the electron one's at typ and the slow corners, and
+14 ns shorter at fast_cold, where the electron first stage swings further. Over 16 extracted
+mismatch samples the spread of the firing ``pre`` was 1.71 mV (holes) and 1.78 mV (electrons) at
+slow_cold, and 1.67 and 1.81 mV at slow_hot. The core's load on ``pre`` grew from 50 to about
+105 fF (115 to 122 fF in hole mode), which took about 0.2 degrees from the reset loop's margin
+in a stability run with that load added. The core is now 45,434 um2.
+
+Sequencer
+~~~~~~~~~
+
+``holes`` is registered on a flop that ``rst_n`` clears and that loads only on a clock edge
+with ``slot`` low, and a second flop records that it has loaded. A slot that rises before then
+is kept as slot low. ``pump`` is the thermometer register XOR the polarity flop, never the pin,
+so it is known while ``holes`` is unknown. The flow now holds 28 flip-flops and 7 more xor2
+cells.
+
+The first logic case for a polarity change flipped ``holes`` at the instant ``slot`` rose. With
+no clock edge with ``slot`` low in between, the sequencer ran that slot with the old polarity
+while the model was already in the new one, and it coded 7 with ``ovf`` instead of 2. The case
+now keeps ``slot`` low for 2 us after the change, and the datasheet requires a clock edge with
+``slot`` low before the next slot.
+
+Model
+~~~~~
+
+The model keeps its charge counted positive for electrons and takes the carrier's sign at the
+injection and the leakage, so the pump equations are those of the electron mode. It has its own
+hole baseline, park and clamp levels and thresholds, and the model bench measures them with
+``tclsh tcl/model_bench.tcl holes``.
+
+With the follower's time constant taken from a small falling step (321 ns), as the electron
+bench takes it from a rising one, the hole model read the late 0.40 pC slot 5.5 fC away from the
+transistors, and ``error_pct`` was 1.25 % on a build with a stand-in core. The PMOS follower falls
+faster the further ``out`` lags, which a single exponential does not follow. In hole mode the
+bench now fits the follower's time constant to the 63 % time of ``out`` behind the sampler's RC,
+taken as two lags in series. We chose that fit after seeing the 1.25 %, so it is a fit to that
+result and not an independent measurement. The electron bench is unchanged.
+
+Benches in hole mode
+~~~~~~~~~~~~~~~~~~~~
+
+Three faults of the benches showed up in the first whole runs of the hole mode, and each was
+mended in the bench:
+
+- The trim DAC deck held the channel's settle port at vss, so every operating point started from
+  the keepers alone. In hole mode at slow_cold two trim codes found an operating point with
+  ``pre`` at 1.08 V, and ``comp`` never rose on their ramp. The deck now closes the settle
+  switches for its first 150 ns, as the analog-only decks hold ``rst_n`` low, and the eight codes
+  fire 9.8 fC apart at most there (one ``signoff sim`` run of ``trim_dac_holes`` at slow_cold).
+- With the 1 GOhm path alone the noise bench left ``pre`` beside ``in``, 0.445 V below vbase at
+  slow_hot in hole mode, outside the window in which the bench takes the amplifier as biased. In
+  hole mode a noiseless DC current through that path now moves ``pre`` to vbase - 0.2 V before
+  the analyses, and the electron deck is as it was (424.5 e rms at slow_hot on the same build
+  before and after). The extra operating points also renumbered ngspice's plots, so the
+  spectrum is now taken as the plot before the integrated noise rather than by its name.
+- Run beside the hole sweep, the whole channel's function bench ran past signoff's 30-minute
+  time-out at typ and slow_cold, and the hole function at fast_cold did the same in the sweep.
+  Alone each takes about 10 minutes. The longest whole-channel decks now have a 60-minute
+  time-out.
+
+Results of the hole mode
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run L (``.ci/run`` on a clean clone of commit 6e8cdcd) held every hole row that CI runs, and
+every electron row held as before. Two figures moved enough to name:
+
+- ``preset_leak`` at slow_cold rose from 0.88 fC (run I) to 1.50 fC against 2 fC. The sampler's
+  park is now a transmission gate, which is the change nearest to the measured event, but we
+  have not run the two samplers side by side, so the cause is not shown.
+- The hole trim DAC was centred on the core alone, where codes 3 and 4 straddle vthr. In the
+  channel the firing charges of codes 0 and 7 lie at 470 and 550 fC at typ, so 0.49 pC falls near
+  code 2 and the mean position at slow_cold is 0.34, inside the range at 3 sigma (0.216 to
+  0.473). The electron DAC sits about as far above its core-alone centre (code 4 fires at
+  518 fC at typ in the channel), and we have not separated how much of that is the ramp's rate
+  against the comparator's delay and how much the gain from ``in`` to ``pre``. One fixed unit on
+  ``stage1_h``, or vthr set about 20 mV lower for holes, would centre the hole DAC.
