@@ -1109,7 +1109,10 @@ Park is now a transmission gate (XMpkn 2 um, XMpkp 3 um, with its own minimum in
 ``park_b``). The 3 um PMOS gives 1.58 kOhm at 0.85 V against the NMOS's 1.61 kOhm at 0.30 V, both
 at slow_cold. The clamp takes ``s`` to the new pin vclamp and keeps its 4 um, because at 0.28 V
 it settles in about 500 ns, well inside the 3.6 us that the clamp is held, and its injection
-stays at 3 fC.
+stays at 3 fC. The noise of vclamp reaches ``s`` unfiltered when the clamp opens. On the board's
+100 Ohm and 10 nF it is the kT/C of 10 nF, 0.64 uV rms, about 8 e referred to ``in``, and any
+noise of the reference itself adds to it, so vclamp needs the decoupling of the other
+references.
 
 Discriminator
 ~~~~~~~~~~~~~
