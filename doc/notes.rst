@@ -1068,7 +1068,8 @@ the charge on ``in``. Tripling XMS2p moved the hole offset by 0.09 mV at typ. Th
 how far ``pre`` moves from its reset level (M1's self-bias point, 0.32 to 0.69 V over the
 corners) to vbase, by about -26 mV per volt, through the wiring between ``in`` and ``pre``, S1's
 own capacitance and M1's Miller capacitance against the 1 pF of Cf. On the preamplifier alone
-(a scratch deck with its own S1, S2 and S3 sequence) the offset 400 ns after the release was:
+(a scratch deck with its own S1, S2 and S3 sequence, extracted and merged, single ``signoff sim``
+runs at commit d46d910, which the project does not keep) the offset 400 ns after the release was:
 
 .. list-table::
    :header-rows: 1
@@ -1097,7 +1098,7 @@ as it does for electrons, because the reset state does not depend on vbase. The 
 loop with ``pre`` near 0.65 V has 68.2 degrees at slow_cold, so the review's concern about S3
 conducting through its PMOS half binds nothing. The headroom does not depend on the polarity,
 because both use the range 0.30 to 0.85 V, and it binds on ``cascode_n`` at ``pre`` = 0.30 V.
-Scratch decks at the crossed corners with 1.08 V and 60 C gave 2.3 mV at sf and -0.9 mV at ff
+Scratch decks at the crossed corners with 1.08 V and 60 C (commit d46d910) gave 2.3 mV at sf and -0.9 mV at ff
 for both polarities, on ``cascode_n`` at ``pre`` = 0.30 V. They are not the crossed-corner runs of
 run X, whose 5.0 and 5.8 mV the pending row ``crossing_headroom`` quotes, and that row stays
 pending for both polarities.
@@ -1132,8 +1133,8 @@ idle second stage is parked at the rail that holds its input to the NAND high. T
 draws 2.66 uA more than the electron mode (3.2 uW at typ), and the electron mode draws what it
 drew before within 1 nA.
 
-Firing ``pre`` on the extracted core, with ``pre`` ramped slowly from a source (scratch decks
-of the core alone):
+Firing ``pre`` on the extracted core alone, with ``pre`` ramped slowly from a source (scratch
+decks at commit 8a4e8c0, which the project does not keep):
 
 .. list-table::
    :header-rows: 1
@@ -1159,8 +1160,8 @@ of the core alone):
      - 395.2, 322.3
      - 10.03, 10.65
 
-The electron thresholds moved by 0.45 mV from the core before this work, because the second
-stage moved to the end of its row and its wiring fell from 43 to 28 fF. The hole comparator's
+The delay and mismatch figures here come from the same scratch decks. The electron thresholds
+moved by 0.45 mV from the core before this work, because the second stage moved to the end of its row and its wiring fell from 43 to 28 fF. The hole comparator's
 delay at 5 mV overdrive is within 6.5 ns of the electron one's at typ and the slow corners, and
 14 ns shorter at fast_cold, where the electron first stage swings further. Over 16 extracted
 mismatch samples the spread of the firing ``pre`` was 1.71 mV (holes) and 1.78 mV (electrons) at
@@ -1193,8 +1194,8 @@ hole baseline, park and clamp levels and thresholds, and the model bench measure
 
 With the follower's time constant taken from a small falling step (321 ns), as the electron
 bench takes it from a rising one, the hole model read the late 0.40 pC slot 5.5 fC away from the
-transistors, and ``error_pct`` was 1.25 % on a build with a stand-in core. The PMOS follower falls
-faster the further ``out`` lags, which a single exponential does not follow. In hole mode the
+transistors, and ``error_pct`` was 1.25 % at typ on a build with a stand-in core (commit d541625,
+run by hand outside signoff). The PMOS follower falls faster the further ``out`` lags, which a single exponential does not follow. In hole mode the
 bench now fits the follower's time constant to the 63 % time of ``out`` behind the sampler's RC,
 taken as two lags in series. We chose that fit after seeing the 1.25 %, so it is a fit to that
 result and not an independent measurement. The electron bench is unchanged.
