@@ -1161,8 +1161,8 @@ decks at commit 8a4e8c0, which the project does not keep):
      - 10.03, 10.65
 
 The delay and mismatch figures here come from the same scratch decks. The electron thresholds
-moved by 0.45 mV from the core before this work, because the second stage moved to the end of its row and its wiring fell from 43 to 28 fF. The hole comparator's
-delay at 5 mV overdrive is within 6.5 ns of the electron one's at typ and the slow corners, and
+moved by 0.45 mV from the core before this work, because the second stage moved to the end of
+its row and its wiring fell from 43 to 28 fF. The hole comparator's delay at 5 mV overdrive is within 6.5 ns of the electron one's at typ and the slow corners, and
 14 ns shorter at fast_cold, where the electron first stage swings further. Over 16 extracted
 mismatch samples the spread of the firing ``pre`` was 1.71 mV (holes) and 1.78 mV (electrons) at
 slow_cold, and 1.67 and 1.81 mV at slow_hot. The core's load on ``pre`` grew from 50 to about
