@@ -391,6 +391,12 @@ findings. P1 to P4 belong to the hole mode, and their rows name the tests that i
        capacitance on ``m1_drain`` is the first lever.
      - Rows ``stability`` and ``headroom``, and ``stability_holes`` and ``headroom_holes`` at the
        hole operating point.
+   * - F4
+     - Crossed-corner stability came from the schematic preamplifier. Drawn, the reset loop fails
+       45 deg at ff and sf with 1.08 V and 60 C.
+     - minor
+     - Documents narrowed. No requirement binds there.
+     - Rows ``stability`` and ``stability_holes``.
    * - Q1
      - Run H with every measured lever still left about 220 CPU minutes, before the start-up and
        hole rows.

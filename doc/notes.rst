@@ -315,14 +315,14 @@ Crossed corners
 
 Each block's shortest benches ran once outside CI at eight crossings that the specification's
 ranges allow, from a configuration kept outside the project, on commit 97f9cac with the core
-extracted (run X). The locked corners are unchanged.
+extracted and the other blocks as schematics (run X). The locked corners are unchanged.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - headroom (mV)
-     - stability (deg)
+     - stability, schematic preamplifier (deg)
      - preset leak (fC)
      - baseline (mV)
      - trim step (fC)
@@ -393,15 +393,20 @@ extracted (run X). The locked corners are unchanged.
      - 0.098
      - 0.423 to 0.724
 
-Every crossing holds every row except the headroom of the preamplifier, which falls to 5.0 mV
-at ff and 5.8 mV at sf at 1.08 V and 60 C, 16.4 mV at ss with the resistors at bcs and 27.1 mV at
-fs at 1.08 V and 60 C, against the project's 30 mV at the slow corners. The fold target is a
-resistor carrying a mirrored current, so it follows the resistor corner and not the saturation
-voltages of the fold sink and the NMOS cascode that share the 0.3 V under ``pre``. The gain from
-vbase to vbase + 0.44 V stays at least 73.8 dB there. It is listed as ``crossing_headroom`` in
-``signoff/pending``, with the attempts on a better target at the end of these notes. The
-stability bench first reported margins a turn high at sf, because ``cph`` unwraps from the low
-end. The phase is now brought into the turn below zero before the margin is taken.
+In run X every crossing held every row except the headroom of the preamplifier, which fell to 5.0 mV
+at ff and 5.8 mV at sf at 1.08 V and 60 C, 16.4 mV at ss with the resistors at bcs and 27.1 mV at fs
+at 1.08 V and 60 C, against the project's 30 mV at the slow corners. The fold target is a resistor
+carrying a mirrored current, so it follows the resistor corner and not the saturation voltages of
+the fold sink and the NMOS cascode that share the 0.3 V under ``pre``. The gain from vbase to
+vbase + 0.44 V stays at least 73.8 dB there. It is listed as ``crossing_headroom`` in
+``signoff/pending``, with the attempts on a better target at the end of these notes. The stability
+column is that of the schematic preamplifier. The drawn preamplifier's wiring costs the reset loop
+margin (Reset-loop margin of the drawn preamplifier, below): measured outside CI by double injection
+on the drawn preamplifier, extracted, in preset and with the other blocks extracted around it, that
+loop's phase margin fails the 45 deg stability row at ff and at sf with 1.08 V and 60 C in both
+polarities, and holds at the four locked corners. The stability bench first reported margins a turn
+high at sf, because ``cph`` unwraps from the low end. The phase is now brought into the turn below
+zero before the margin is taken.
 
 Model of the channel
 --------------------

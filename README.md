@@ -149,10 +149,13 @@ The documents name the run behind each figure:
 | L | `.ci/run` on a clean clone, the hole mode, the figures above | commit 6e8cdcd |
 | M | `make holes`, every hole row at every corner | commit 6e8cdcd |
 | N | `.ci/run` on a clean clone, CI's hole rows cut to their typical corner | commit b93f806 |
-| X | the crossed corners, once outside CI | commit 97f9cac |
+| X | the crossed corners, once outside CI, core drawn, the other blocks schematics | commit 97f9cac |
 
-The crossed corners, run once outside CI, are in `doc/notes.rst`. Every row holds there except
-the preamplifier's headroom at 1.08 V and 60 C with fast NMOS, which stays listed.
+The crossed corners of run X are in `doc/notes.rst`. Every row held there except the
+preamplifier's headroom at 1.08 V and 60 C with fast NMOS, which stays listed. Run X does not
+stand for stability: on the drawn preamplifier the reset loop's phase margin fails the 45 deg
+stability row at ff and at sf with 1.08 V and 60 C, though it holds at the four sign-off
+corners.
 
 ## Use
 

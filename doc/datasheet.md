@@ -275,10 +275,12 @@ design notes.
 
 The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 60 C, resistors wcs), slow_cold
 (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs). MIM capacitors stay typical.
-Crossed corners (sf and fs, and resistors against transistors) were run once outside CI and
-are listed in the design notes. All of them hold, except the preamplifier's headroom at ff and
-sf with 1.08 V and 60 C, which falls to 5 mV against the project's 30 mV while the open-loop gain
-stays above 73 dB.
+Crossed corners (sf and fs, and resistors against transistors) were run once outside CI (run X),
+with the core drawn and the preamplifier as a schematic, and are listed in the design notes.
+There every row held except the preamplifier's headroom at ff and sf with 1.08 V and 60 C, which
+fell to 5 mV against the project's 30 mV while the open-loop gain stayed above 73 dB. Run X does
+not stand for stability: on the drawn preamplifier the reset loop's phase margin fails the
+45 deg stability row at ff and at sf with 1.08 V and 60 C. It holds at the four corners above.
 
 ### Transfer
 
