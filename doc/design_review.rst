@@ -395,8 +395,8 @@ findings. P1 to P4 belong to the hole mode, and their rows name the tests that i
      - Crossed-corner stability came from the schematic preamplifier. Drawn, the reset loop fails
        45 deg at ff and sf with 1.08 V and 60 C.
      - minor
-     - Documents narrowed. No requirement binds there.
-     - Rows ``stability`` and ``stability_holes``.
+     - Documents narrowed.
+     - No bench at the crossings. Rows ``stability`` and ``stability_holes`` at the locked corners.
    * - Q1
      - Run H with every measured lever still left about 220 CPU minutes, before the start-up and
        hole rows.
